@@ -1,0 +1,29 @@
+# CBSC cyclic converter: controller build, one conversion set, tests and sign-off
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RTL := rtl/cbsc_ctrl.sv rtl/cosim/cbsc_ctrl_cosim.sv
+
+.PHONY: all convert test check clean
+
+all: build/cbsc_ctrl.vvp
+
+build/cbsc_ctrl.vvp: $(RTL)
+	mkdir -p build
+	iverilog -g2012 -Wall -o $@ $(RTL)
+
+# one staircase set at tt, with its codes
+convert: all
+	signoff sim signoff/cbsc_adc.toml staircase --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: all test
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,97 @@
+Design notes
+============
+
+Each entry is a failure met while building the converter, with its cause and the fix. Figures name the
+run that showed them; all are from the schematic.
+
+Simulation
+----------
+
+**A clock edge counted twice.** The first transistor conversion at tt lost a transfer and read 928 for
+1.3375 V. The clock bridge reports an input between its two thresholds as unknown, so a rising edge
+that the solver happens to sample mid-way reaches the controller as 0 to x and then x to 1, two
+positive edges. The co-simulation wrapper now takes an unknown input as 0.
+
+**Latches flipping with the KLU solver.** With ``.options klu`` a conversion ran 1.6 times faster,
+but pair B's top-plate latch and the first-crossing latch changed state with no input to set them. KLU
+is not used.
+
+**Latches flipping at the comparator decision.** With the default trapezoidal method, and later with
+Gear at a long step, a logic latch (first crossing, top plate or comparator pointer) settled in its
+other state about 2 ns before the comparator output rose. Every such event sat on a step that the
+solver took across the start of the comparator's regeneration. Four changes together stopped it in
+the runs we made: Gear integration for every bench, enable devices placed next to the rail in each
+latch stack so that no internal node floats beside a feedback device, about 25 fF on every latch
+node, and an RC-filtered supply for the logic (about 150 Ohm and 10 pF). A run with the step held
+under 1 ns gave the same code (982 for 1.3375 V at vth = 0.91 V) as the run without that bound.
+
+**Looser tolerances.** ``chgtol=1e-13`` or ``reltol=3e-3`` made a conversion two to three times
+faster but moved individual residues by up to 50 mV, against a 22 mV offset that is steady at the
+default tolerances. The defaults are kept.
+
+**CPU time.** The first complete converter took about 4 minutes a conversion at tt, because the logic
+(about 330 devices) and the switch drivers (288) switched in long chains after every edge. The logic
+was rewritten with complex gates (about 170 devices) and the drivers with one complex gate and one
+inverter a switch group (152), which halved the time.
+
+Stage
+-----
+
+**Residue offset from the threshold.** With vth at vcm + 10 mV every residue at tt came out 22 mV
+high. The plan assumed a 50 ns fine delay; the comparator has about 12 ns, so the fine overshoot at
+vout is only about 5 mV, and the comparator input sees the summing node through about 0.5 pF of its
+own capacitance. vth is now 0.903 V, which centres the codes at tt.
+
+**Regular-Vt transmission gates at the slow corner.** A 1/1 um gate measured 250 kOhm near 0.85 V at
+ss_cold. The switches are low-Vt, with the pfet carrying the middle of the range.
+
+**Top-plate charge injection.** The first top-plate switch (nfet 0.5, pfet 2) gave a -1.66 mV residue
+offset. Resized to nfet 1.5 and pfet 3 it gives about -0.5 mV.
+
+**Switch groups holding themselves on.** A driver group that held its own state had a stable point at
+mid-supply (0.68 V, 44 uA in ``.op``). Groups now only wait for their neighbours to open.
+
+**Transfer switch ratio.** Counting the charge each path carries gave 0.54 of one plate's load switch;
+simulation balances the drops at 0.58.
+
+**Reference glitch at a transfer boundary.** The new reference select reached the ending pair before
+its transfer enable fell, and A's vrefn switch closed for 0.27 ns. The select gates now assert late
+and the transfer enables close slowly.
+
+Comparators
+-----------
+
+**Noise margin.** Each input device makes about 1.1e-23 A2/Hz at 20 uA and 85 C, so the pair alone
+gives about 108 uV at ff_hot. The input devices were widened and shortened (42 um2 kept) and the tail
+runs at 40 uA.
+
+**Offset from the output inverter.** An inverter threshold gave up to 1.3 mV of offset at ff_hot. A
+copy of the mirror device with a 2 uA pull-down now trips at the balance point.
+
+**Slow recovery.** A cross-coupled second stage took 3 ns to recover, its nodes swinging to the rails.
+Long diode loads replaced it.
+
+**Bit comparator kickback.** A fast tail kicked about 3 fC into the 10 kOhm reference and decided
+wrongly by tens of mV; a weak tail fixed it. An SR latch whose NAND gates loaded the latch nodes
+unequally made the offset depend on the previous decision; equal inverters in front of a NOR latch
+fixed it.
+
+Ramps
+-----
+
+**Threshold of the standard PMOS.** A low-Vt coarse cascode leaked 0.2 uA when off at ff_hot. The
+cascode and its replica are standard Vt, the triode chain and diode low Vt.
+
+**Coarse bias headroom.** The bias node fell to -0.03 V at ss_cold. Each chain device and the diode
+now sit in a well tied to their own source, and the diode is wider.
+
+**Mirror ratio.** The coarse source gave 9.5 uA for 12 uA, because replicas of different width pick
+up the narrow-width threshold term. Every mirror is built from identical units with ``m`` and
+``mult``.
+
+**Coarse turn-on.** The cascode gate charge dumped into the bias node and kept the current 15 % low
+for over 100 ns. Both bias nodes have 2 pF to avdd, and a 20 fF capacitor to the inverted enable
+cancels the kick.
+
+**Fine output resistance.** With 55 mV across the main device the fine current varied 3 to 11 % over
+0.4 to 1.4 V. The cascode's W/L is now eight times the main device's, and the variation is 0.9 %.

@@ -1,0 +1,1 @@
+"""Measurements of the converter benches: code logs, line fits and waveform timing."""

@@ -1,0 +1,44 @@
+"""Transfer timing figures for the design review rows."""
+
+import os
+import sys
+
+from measure.records import RecordError, read_waves, run_dir
+from measure.transfers import analyse, supply
+
+
+def figures(records):
+    """Worst case of each timing figure over the transfers that show it."""
+    def worst(pick, values):
+        values = [v for v in values if v is not None]
+        if not values:
+            raise RecordError("no transfer showed this event")
+        return pick(values)
+
+    def gap(record, first, second):
+        if record.get(first) is None or record.get(second) is None:
+            return None
+        return record[second] - record[first]
+
+    return {
+        "edge_to_s_margin_ns": 1e9 * worst(min, [gap(r, "s", "stop") for r in records]),
+        "preset_after_swap_ns": 1e9 * worst(min, [gap(r, "reference", "preset") for r in records]),
+        "strobe_after_open_ns": 1e9 * worst(min, [gap(r, "top_open", "strobe") for r in records]),
+        "lowest_summing_node_v": worst(min, [r.get("lowest_x") for r in records]),
+        "coarse_delay_ns": 1e9 * worst(max, [gap(r, "coarse_cross", "coarse_out") for r in records]),
+        "fine_delay_ns": 1e9 * worst(max, [gap(r, "fine_cross", "fine_out") for r in records]),
+    }
+
+
+def main():
+    records = analyse(read_waves(os.path.join(run_dir(), "waves.txt")), supply())
+    print(f"transfers = {len(records)}")
+    for name, value in figures(records).items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RecordError, ValueError) as problem:
+        sys.exit(f"transfer_timing: {problem}")
