@@ -14,7 +14,7 @@ build/cbsc_ctrl.vvp: $(RTL)
 
 # one staircase set at tt, with its codes
 convert: all
-	signoff sim signoff/cbsc_adc.toml staircase --corner tt
+	signoff sim signoff/cbsc_adc.toml staircase --corner tt --samples 0
 
 test:
 	$(PYTHON) -m pytest -q tests

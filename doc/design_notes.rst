@@ -17,22 +17,24 @@ but pair B's top-plate latch and the first-crossing latch changed state with no 
 is not used.
 
 **Latches flipping at the comparator decision.** With the default trapezoidal method, and later with
-Gear at a long step, a logic latch (first crossing, top plate or comparator pointer) settled in its
-other state about 2 ns before the comparator output rose. Every such event sat on a step that the
-solver took across the start of the comparator's regeneration. Four changes together stopped it in
-the runs we made: Gear integration for every bench, enable devices placed next to the rail in each
-latch stack so that no internal node floats beside a feedback device, about 25 fF on every latch
-node, and an RC-filtered supply for the logic (about 150 Ohm and 10 pF). A run with the step held
-under 1 ns gave the same code (982 for 1.3375 V at vth = 0.91 V) as the run without that bound.
+Gear, a logic latch (first crossing, S, top plate or comparator pointer) settled in its other state
+within one time step just before the comparator output rose, with no input to set it. At the default
+truncation-error tolerance (trtol 7) the step size was set only by the 10 ns maximum and by
+breakpoints, so the solver stepped 1 to 4 ns across the start of the comparator's regeneration and
+converged to the latch's other stable state. On the residue bench at tt, S came before the comparator
+in all 12 transfers at trtol 7, in 2 of 12 at trtol 1, and none at 0.5 or 0.3; a 20 ns maximum step
+brought 7 failures back. Every bench now runs Gear at trtol 0.5 with the 10 ns maximum step. The logic
+was also made harder to upset: enable devices sit next to the rail in every latch stack, every latch
+node carries about 25 fF, and the logic runs from an RC-filtered copy of avdd (about 150 Ohm and 10 pF).
 
-**Looser tolerances.** ``chgtol=1e-13`` or ``reltol=3e-3`` made a conversion two to three times
-faster but moved individual residues by up to 50 mV, against a 22 mV offset that is steady at the
-default tolerances. The defaults are kept.
+**Looser tolerances.** ``chgtol=1e-13`` or ``reltol=3e-3`` (at trtol 7) made a conversion two to
+three times faster but moved individual residues by up to 50 mV. ``bypass=1`` saved a fifth of the time
+but left 0.7 mV of step-to-step noise on the residue. None of them is used.
 
 **CPU time.** The first complete converter took about 4 minutes a conversion at tt, because the logic
 (about 330 devices) and the switch drivers (288) switched in long chains after every edge. The logic
 was rewritten with complex gates (about 170 devices) and the drivers with one complex gate and one
-inverter a switch group (152), which halved the time.
+inverter a switch group (152), which halved the time. A conversion now takes about 150 s of CPU at tt.
 
 Stage
 -----
@@ -40,7 +42,8 @@ Stage
 **Residue offset from the threshold.** With vth at vcm + 10 mV every residue at tt came out 22 mV
 high. The plan assumed a 50 ns fine delay; the comparator has about 12 ns, so the fine overshoot at
 vout is only about 5 mV, and the comparator input sees the summing node through about 0.5 pF of its
-own capacitance. vth is now 0.903 V, which centres the codes at tt.
+own capacitance. vth is now 0.903 V, which leaves the residue at vcm within 1 mV at tt (residue bench)
+and the codes 1 to 3 LSB above ideal over the corners (staircase bench).
 
 **Regular-Vt transmission gates at the slow corner.** A 1/1 um gate measured 250 kOhm near 0.85 V at
 ss_cold. The switches are low-Vt, with the pfet carrying the middle of the range.

@@ -184,8 +184,12 @@ xstn3 st_m1 tops_open avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 
 xstp1 st_m2 strobe_in vdd_logic avdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xstp2 strobe_b s st_m2 vdd_logic sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xstp3 strobe_b tops_open st_m2 vdd_logic sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xsto2p strobe strobe_b vdd_logic avdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ drives both bit comparators
-xsto2n strobe strobe_b avss avss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xstd1p strobe_mid strobe_b vdd_logic avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ two more gate delays after the top plate opens
+xstd1n strobe_mid strobe_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstd2p strobe_late_b strobe_mid vdd_logic avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstd2n strobe_late_b strobe_mid avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsto2p strobe strobe_late_b vdd_logic avdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ drives both bit comparators
+xsto2n strobe strobe_late_b avss avss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * latch node loading
 * About 25 fF on each latch node keeps a long solver step from settling a latch in its other

@@ -6,6 +6,8 @@ import sys
 from measure.linefit import fit_line, max_departure
 from measure.records import RecordError, read_samples, run_dir
 
+VCM = 0.9
+
 
 def main():
     log = os.path.join(run_dir(), "run.log")
@@ -15,7 +17,7 @@ def main():
         raise RecordError(f"{len(inputs)} inputs but {len(held)} held residues")
     gain, offset = fit_line(inputs, held)
     print(f"gain = {gain:.5f}")
-    print(f"offset_mv = {1e3 * offset:.3f}")
+    print(f"offset_at_vcm_mv = {1e3 * (gain * VCM + offset):.3f}")
     print(f"span_v = {max(held) - min(held):.4f}")
     print(f"deviation_mv = {1e3 * max_departure(inputs, held):.4f}")
 

@@ -7,6 +7,7 @@ ngspice session. The ripple starts at clock 0 of the conversion at 0, 45, ... 31
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from measure.codes import rms_change
 from measure.records import RecordError, read_codes
@@ -17,6 +18,7 @@ AMPLITUDE = 0.01
 PHASES = [45 * k for k in range(8)]
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONTROLLER = "cbsc_ctrl.vvp"
+WORKERS = 3
 INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 
@@ -41,7 +43,10 @@ def deck(header, netlist, top, amplitude, phase):
         f"vin_src vin_s 0 {VIN}",
         "rvin vin_s vin 1k",
         ".save v(vin)",
-        f".tran 10n {14 * TCLK + 50e-9!r}",
+        f".tran 10n {13 * TCLK + 20e-9!r}",
+        ".control",
+        "run",
+        ".endc",
         ".end",
         "",
     ])
@@ -79,12 +84,15 @@ def main():
     with open(top, "w") as handle:
         handle.write(top_text)
 
-    reference = run(os.path.join(folder, "quiet"), deck(header, netlist, top, 0, 0))
-    codes = []
-    for phase in PHASES:
-        code = run(os.path.join(folder, f"phase_{phase}"), deck(header, netlist, top, AMPLITUDE, phase))
+    # three runs at a time, one thread each, so the bench does not trail the rest of a sign-off run
+    jobs = [(os.path.join(folder, "quiet"), deck(header, netlist, top, 0, 0))]
+    jobs += [(os.path.join(folder, f"phase_{phase}"), deck(header, netlist, top, AMPLITUDE, phase))
+             for phase in PHASES]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(lambda job: run(*job), jobs))
+    reference, codes = results[0], results[1:]
+    for phase, code in zip(PHASES, codes):
         print(f"phase {phase} deg: code {code} against {reference}")
-        codes.append(code)
     print(f"reference_code = {reference}")
     print(f"code_change_lsb_rms = {rms_change(reference, codes):.4g}")
 
