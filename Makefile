@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/cbsc_ctrl.sv rtl/cosim/cbsc_ctrl_cosim.sv
 
-.PHONY: all convert test check clean
+.PHONY: all convert test check plots clean
 
 all: build/cbsc_ctrl.vvp
 
@@ -24,6 +24,10 @@ check: all test
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# datasheet plots from the last sign-off run (needs matplotlib)
+plots:
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

@@ -34,7 +34,8 @@ but left 0.7 mV of step-to-step noise on the residue. None of them is used.
 **CPU time.** The first complete converter took about 4 minutes a conversion at tt, because the logic
 (about 330 devices) and the switch drivers (288) switched in long chains after every edge. The logic
 was rewritten with complex gates (about 170 devices) and the drivers with one complex gate and one
-inverter a switch group (152), which halved the time. A conversion now takes about 150 s of CPU at tt.
+inverter a switch group (152), which halved the time. A conversion now takes about 150 to 200 s of CPU at tt, and a whole sign-off run about 39 minutes
+on 8 cores.
 
 Stage
 -----

@@ -33,7 +33,29 @@ next conversion.
 Every figure comes from an ngspice run of the schematic (no block is drawn yet), through the sign-off
 command, on the bench named.
 
-RESULTS_TABLE
+| Row | Limit | Result | Bench | Corners |
+|---|---|---|---|---|
+| Staircase at typical, worst of 8 codes after gain and offset | at most 1.5 LSB | 0 LSB nominal, 0.73 LSB worst of 3 mismatch samples | `staircase` | tt |
+| Staircase at every corner | at most 3 LSB | 0 LSB at every corner (codes 1 to 3 LSB above ideal, exactly 128 apart) | `staircase` | tt, ss_cold, ff_hot |
+| Residue linearity over a 1.0 V span | at most 0.5 mV, extracted | 0.12 to 0.34 mV on the schematic; the extracted row waits on the layout | `residue` | all three |
+| Comparator input noise to 100 MHz, an estimate from .noise | at most 150 uV rms | 108 (tt), 100 (ss_cold), 128 (ff_hot) uV rms | `comparator_noise` | all three |
+| Code change with 20 mVpp, 1 MHz on avdd, 8 phases | at most 1 LSB rms | 0 (tt), 0.71 (ss_cold, ff_hot) LSB rms | `supply_ripple` | all three |
+| Mean analog supply current | at most 90 uA (stretch 60 uA) | 59.2 uA | `supply_current` | tt |
+| Model SNDR, model agreement | at least 52 dB, at most 1 LSB | not built | | |
+| Controller bench, reset test, routing and slack | | not built | | |
+| Margin from S to the next edge (own row) | at least 100 ns | 328 ns worst | `transfer_timing` | ss_cold |
+| Preset start after the C2 reference switch closes (own row) | at least 0 ns | 0.33 ns worst | `transfer_timing` | ff_hot |
+| Strobe after the load pair's top plate opens (own row) | at least 0 ns | 0.20 ns worst | `transfer_timing` | ff_hot |
+| Lowest summing node during a preset (own row) | at least 0.1 V | 0.18 V | `transfer_timing` | ss_cold |
+| Comparator delay, coarse and fine crossing (own rows) | at most 10 ns and 50 ns | 7.8 ns and 13.4 ns worst | `transfer_timing` | all three |
+| Over-range codes at 0.390, 0.400, 1.400, 1.410 V (own rows) | monotonic, 0 and 1023, no stall | met at every corner | `overrange` | all three |
+
+The residue's departure from its best-fit line, and one transfer of a conversion, both from the same
+sign-off run, are drawn by `make plots` (`doc/plots.py`, which needs matplotlib):
+
+![Residue departure](doc/residue_departure.png)
+
+![One transfer](doc/transfer.png)
 
 Open items, with the reasons, are in `signoff/pending`, which CI prints. The layout of `cbsc_core`, the
 Python model, the controller's own benches and flow, and the four planted faults are not built yet.
@@ -50,7 +72,9 @@ verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with d_co
 | `make convert` | builds the controller and runs the eight-code staircase at tt, eight conversions back to back, printing the codes; the main job |
 | `make check` | builds, runs the tests of the measurement scripts, then `signoff run` on every configuration in `signoff/` |
 
-CPU_TIME
+One conversion takes about 150 to 200 s of CPU at tt (the `transfer_timing` bench, two conversions in
+312 to 405 s while the sign-off run kept eight cores busy). A whole sign-off run takes about 39 minutes
+on 8 cores (280 CPU minutes), over the 30 minutes we aim at.
 
 ## Ports
 
