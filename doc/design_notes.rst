@@ -34,8 +34,8 @@ but left 0.7 mV of step-to-step noise on the residue. None of them is used.
 **CPU time.** The first complete converter took about 4 minutes a conversion at tt, because the logic
 (about 330 devices) and the switch drivers (288) switched in long chains after every edge. The logic
 was rewritten with complex gates (about 170 devices) and the drivers with one complex gate and one
-inverter a switch group (152), which halved the time. A conversion now takes about 150 to 200 s of CPU at tt, and a whole sign-off run about 39 minutes
-on 8 cores.
+inverter a switch group (152), which halved the time. A conversion now takes about 150 to 250 s of
+CPU at tt, and a whole sign-off run 39 to 43 minutes on 8 cores.
 
 Stage
 -----
@@ -67,7 +67,9 @@ Comparators
 
 **Noise margin.** Each input device makes about 1.1e-23 A2/Hz at 20 uA and 85 C, so the pair alone
 gives about 108 uV at ff_hot. The input devices were widened and shortened (42 um2 kept) and the tail
-runs at 40 uA.
+runs at 40 uA. Read at the second stage's output, which also counts that stage's noise above the
+preamp's pole, the comparator gives 128 uV at ff_hot (comparator_noise bench): inside the 150 uV
+row, above the 120 uV we had budgeted.
 
 **Offset from the output inverter.** An inverter threshold gave up to 1.3 mV of offset at ff_hot. A
 copy of the mirror device with a 2 uA pull-down now trips at the balance point.

@@ -37,7 +37,7 @@ command, on the bench named.
 |---|---|---|---|---|
 | Staircase at typical, worst of 8 codes after gain and offset | at most 1.5 LSB | 0 LSB nominal, 0.73 LSB worst of 3 mismatch samples | `staircase` | tt |
 | Staircase at every corner | at most 3 LSB | 0 LSB at every corner (codes 1 to 3 LSB above ideal, exactly 128 apart) | `staircase` | tt, ss_cold, ff_hot |
-| Residue linearity over a 1.0 V span | at most 0.5 mV, extracted | 0.12 to 0.34 mV on the schematic; the extracted row waits on the layout | `residue` | all three |
+| Residue linearity over a 1.0 V span | at most 0.5 mV, extracted | 0.11 to 0.33 mV on the schematic; the extracted row waits on the layout | `residue` | all three |
 | Comparator input noise to 100 MHz, an estimate from .noise | at most 150 uV rms | 108 (tt), 100 (ss_cold), 128 (ff_hot) uV rms | `comparator_noise` | all three |
 | Code change with 20 mVpp, 1 MHz on avdd, 8 phases | at most 1 LSB rms | 0 (tt), 0.71 (ss_cold, ff_hot) LSB rms | `supply_ripple` | all three |
 | Mean analog supply current | at most 90 uA (stretch 60 uA) | 59.2 uA | `supply_current` | tt |
@@ -72,9 +72,9 @@ verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with d_co
 | `make convert` | builds the controller and runs the eight-code staircase at tt, eight conversions back to back, printing the codes; the main job |
 | `make check` | builds, runs the tests of the measurement scripts, then `signoff run` on every configuration in `signoff/` |
 
-One conversion takes about 150 to 200 s of CPU at tt (the `transfer_timing` bench, two conversions in
-312 to 405 s while the sign-off run kept eight cores busy). A whole sign-off run takes about 39 minutes
-on 8 cores (280 CPU minutes), over the 30 minutes we aim at.
+One conversion takes about 150 to 250 s of CPU at tt (the `transfer_timing` bench, two conversions in
+312 to 510 s while the sign-off run kept eight cores busy). A whole sign-off run takes 39 to 43 minutes
+on 8 cores (280 to 290 CPU minutes), over the 30 minutes we aim at.
 
 ## Ports
 
