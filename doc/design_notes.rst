@@ -25,7 +25,8 @@ converged to the latch's other stable state. On the residue bench at tt, S came 
 in all 12 transfers at trtol 7, in 2 of 12 at trtol 1, and none at 0.5 or 0.3; a 20 ns maximum step
 brought 7 failures back. Every bench now runs Gear at trtol 0.5 with the 10 ns maximum step. The logic
 was also made harder to upset: enable devices sit next to the rail in every latch stack, every latch
-node carries about 25 fF, and the logic runs from an RC-filtered copy of avdd (about 150 Ohm and 10 pF).
+node carries about 25 fF, and the logic runs from an RC-filtered copy of avdd (about 480 Ohm at tt
+and 10 pF).
 
 **Looser tolerances.** ``chgtol=1e-13`` or ``reltol=3e-3`` (at trtol 7) made a conversion two to
 three times faster but moved individual residues by up to 50 mV. ``bypass=1`` saved a fifth of the time

@@ -6,8 +6,8 @@
 * filtered logic supply
 * The gates run from vdd_logic, an RC-filtered copy of avdd, with their n-well on it: the logic shares
 * the rail with a radio's digital logic, and the filter keeps its switching off the analog supply.
-xrsup vdd_logic avss avdd avdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ about 150 Ohm
-xdecap avss vdd_logic avss avss sky130_fd_pr__nfet_01v8 w=10 l=10 m=12 mult=12 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ about 10 pF of gate, 1.5 ns with the series device
+xrsup vdd_logic avss avdd avdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ about 480 Ohm at tt, 420 to 620 over corners
+xdecap avss vdd_logic avss avss sky130_fd_pr__nfet_01v8 w=10 l=10 m=12 mult=12 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ about 10 pF of gate, 5 ns with the series device
 
 * preset one-shot of pair A
 xslowap slow_a swap_a vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ fast reset when the transfer ends
