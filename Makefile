@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/cbsc_ctrl.sv rtl/cosim/cbsc_ctrl_cosim.sv
 
-.PHONY: all convert test check plots clean
+.PHONY: all convert setup test check plots clean
 
 all: build/cbsc_ctrl.vvp
 
@@ -16,7 +16,12 @@ build/cbsc_ctrl.vvp: $(RTL)
 convert: all
 	signoff sim signoff/cbsc_adc.toml staircase --corner tt --samples 0
 
-test:
+# Python packages of the tests
+setup:
+	$(PYTHON) -c "import pytest" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest
+
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 check: all test

@@ -1,4 +1,4 @@
-* CBSC switch drivers with break-before-make; written by tools/switch_drivers.py, edit that file
+* CBSC switch drivers with break-before-make
 
 .subckt switch_drivers track xfer_a xfer_b refp refn sel_in top_a top_b ptr_a preset
 + gvin_a gvin_a_p gload_a gload_a_p gxfer_a gxfer_a_p grefp_a_p gvcm_a gvcm_a_p grefn_a

@@ -97,6 +97,5 @@ on 8 cores (280 to 290 CPU minutes), over the 30 minutes we aim at.
 | `rtl/` | the controller `cbsc_ctrl.sv` and the d_cosim wrapper |
 | `benches/` | ngspice decks of the sign-off rows |
 | `measure/` | code reading, line fits and waveform timing used by the benches, with tests in `tests/` |
-| `tools/` | the generator of `ip/switch_drivers.spice` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review and design notes |
