@@ -4,13 +4,17 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/cbsc_ctrl.sv rtl/cosim/cbsc_ctrl_cosim.sv
 
-.PHONY: all convert setup test check plots clean
+.PHONY: all convert layout setup test check plots clean
 
 all: build/cbsc_ctrl.vvp
 
 build/cbsc_ctrl.vvp: $(RTL)
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ $(RTL)
+
+# drawn core: build/layout/cbsc_core.gds and its .mag views
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cbsc_core.tcl
 
 # one staircase set at tt, with its codes
 convert: all
@@ -24,7 +28,7 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-check: all test
+check: all layout test
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -93,10 +93,4 @@ xbit_op vout gbit_vout_p bc avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 
 * Regular Vt keeps its leakage off vout at 85 C.
 xpre vout gpreset avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 220 Ohm at ss, 12 uA leaves 3 mV
 
-* wire load estimates, removed once the core is drawn
-cw_vout vout avss 30f $ wire load estimate
-cw_xa xa avss 15f $ wire load estimate
-cw_xb xb avss 15f $ wire load estimate
-cw_xc xc avss 10f $ wire load estimate
-
 .ends cbsc_core
