@@ -102,3 +102,36 @@ cancels the kick.
 
 **Fine output resistance.** With 55 mV across the main device the fine current varied 3 to 11 % over
 0.4 to 1.4 V. The cascode's W/L is now eight times the main device's, and the variation is 0.9 %.
+
+Layout
+------
+
+The core is drawn by ``layout/cbsc_core.tcl`` (``make layout``). The notes below are from its DRC,
+LVS and extraction runs; residue figures are from the residue bench on the extracted core.
+
+**Ideal wire loads in the core netlist.** LVS refused the schematic for its four estimated wire
+capacitors (cw_vout, cw_xa, cw_xb, cw_xc), which cannot be drawn. They were removed, and the
+extraction now supplies the wiring.
+
+**Long buses coupling the summing nodes.** The first extraction gave 11.8 fF between xa and xb,
+9.6 fF between bc and xb and 11.4 fF between vin and vout, from m3 buses that ran side by side over
+the full 111 um height. Each bus now runs only between its lowest and highest via, and vin no longer
+runs beside vout. xa to xb fell to 2.1 fF.
+
+**Bus groups touching.** The script placed the first bus of a group half a pitch after the last bus
+of the group before it, so the two 0.5 um m3 lines touched. While both were avdd nothing showed;
+reordering the buses turned it into a short that LVS reported as "ports vin and avss are shorted
+(that net is the substrate's)". Groups now sit one and a half pitches apart.
+
+**Memory between the pairs.** With 0.77 fF from xa to b2b and 2.1 fF from xa to xb, the charge
+sampled on pair A picked up the previous residue still held on pair B. On the residue bench at tt the
+first point, which follows the operating point's 1.0 V on vout instead of a residue, sat 1.9 mV off
+the line through the others, and the departure was 1.40 mV. Putting the extraction's capacitors
+into the schematic reproduced it and the extracted devices alone did not, so the coupling was the
+cause. An avss line on m4 now runs between the two bottom-plate tracks wherever an A row meets a B
+row (row pitch 9.6 to 10.0 um), which brings xa to b2b down to 0.16 fF and xa to xb to 0.23 fF. The
+departure is 0.42 mV at tt, and the first point still sits highest.
+
+**Shield ends against the tracks.** The shield's first version ended in a via3 pad on the right
+ring, 0.25 um from the tracks that cross the ring there (m4.2, met4.2). It now connects on the left
+ring only.

@@ -30,14 +30,15 @@ next conversion.
 
 ## Results
 
-Every figure comes from an ngspice run of the schematic (no block is drawn yet), through the sign-off
-command, on the bench named.
+Every figure comes from an ngspice run through the sign-off command, on the bench named. The residue
+row is from the extracted core; the other figures are from runs made before the core was drawn, on the
+schematic.
 
 | Row | Limit | Result | Bench | Corners |
 |---|---|---|---|---|
 | Staircase at typical, worst of 8 codes after gain and offset | at most 1.5 LSB | 0 LSB nominal, 0.73 LSB worst of 3 mismatch samples | `staircase` | tt |
 | Staircase at every corner | at most 3 LSB | 0 LSB at every corner (codes 1 to 3 LSB above ideal, exactly 128 apart) | `staircase` | tt, ss_cold, ff_hot |
-| Residue linearity over a 1.0 V span | at most 0.5 mV, extracted | 0.11 to 0.33 mV on the schematic; the extracted row waits on the layout | `residue` | all three |
+| Residue linearity over a 1.0 V span | at most 0.5 mV, extracted | 0.42 (tt), 0.40 (ss_cold), 0.38 (ff_hot) mV on the extracted core | `residue` | all three |
 | Comparator input noise to 100 MHz, an estimate from .noise | at most 150 uV rms | 108 (tt), 100 (ss_cold), 128 (ff_hot) uV rms | `comparator_noise` | all three |
 | Code change with 20 mVpp, 1 MHz on avdd, 8 phases | at most 1 LSB rms | 0 (tt), 0.71 (ss_cold, ff_hot) LSB rms | `supply_ripple` | all three |
 | Mean analog supply current | at most 90 uA (stretch 60 uA) | 59.2 uA | `supply_current` | tt |
@@ -57,8 +58,21 @@ sign-off run, are drawn by `make plots` (`doc/plots.py`, which needs matplotlib)
 
 ![One transfer](doc/transfer.png)
 
-Open items, with the reasons, are in `signoff/pending`, which CI prints. The layout of `cbsc_core`, the
-Python model, the controller's own benches and flow, and the four planted faults are not built yet.
+## Layout of the core
+
+`cbsc_core` is drawn by `layout/cbsc_core.tcl` from the PDK's device generators (`make layout` writes
+`build/layout/cbsc_core.gds`). Its 16 MIM units, four per capacitor, form a common-centroid 4 x 4
+array inside a ring of 20 dummy units: pair A takes the outer rows and pair B the inner ones, and
+each summing node runs on m5 over its own rows. The switches stand in three columns beside the
+array, each between two groups of vertical m3 buses. The cell measures 99.4 x 111.1 um (11,039 um2)
+and passes DRC, LVS and extraction in `signoff run signoff/cbsc_core.toml`; the converter benches
+simulate its extracted netlist (capacitance only). `klayout -zz -r doc/layout_png.py` draws the
+picture below.
+
+![cbsc_core layout](doc/cbsc_core_layout.png)
+
+Open items, with the reasons, are in `signoff/pending`, which CI prints. The Python model, the
+controller's own benches and flow, and three of the four planted faults are not built yet.
 
 ## Tools
 
@@ -95,6 +109,7 @@ on 8 cores (280 to 290 CPU minutes), over the 30 minutes we aim at.
 |---|---|
 | `ip/` | one SPICE subcircuit a block, and the top netlist `cbsc_adc.spice` that wires them to the controller |
 | `rtl/` | the controller `cbsc_ctrl.sv` and the d_cosim wrapper |
+| `layout/` | the Magic script that draws `cbsc_core` |
 | `benches/` | ngspice decks of the sign-off rows |
 | `measure/` | code reading, line fits and waveform timing used by the benches, with tests in `tests/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
