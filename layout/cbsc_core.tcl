@@ -101,7 +101,7 @@ for {set r -1} {$r <= 4} {incr r} {
             dict incr count $cap
             place $unit "XC[string range $cap 1 end][dict get $count $cap]" $x $y
         } else {
-            place $unit "XDUM_${r}_${c}" [expr {$x}] $y
+            place $unit "XDUM_${r}_${c}" $x $y
         }
     }
 }
@@ -169,7 +169,6 @@ foreach {group nets} $groups {
     }
     set prev $group
 }
-set right_edge [expr {$x + 1.0}]
 
 # ---- switches
 # inst generator w(per finger) l nf gate {strip nets}; two strips for nf=1 (left right),
