@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/cbsc_ctrl.sv rtl/cosim/cbsc_ctrl_cosim.sv
 
-.PHONY: all convert setup test check plots clean
+.PHONY: all convert setup test check crossed plots clean
 
 all: build/cbsc_ctrl.vvp
 
@@ -29,6 +29,13 @@ check: all test
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# block benches at the crossed corners, outside CI: a missed row still writes the record
+CROSSED_BENCHES := block_ramps block_tdc_offset block_tdc_delay block_bit_comparator block_preset comparator_noise
+
+crossed:
+	-signoff sim corners/crossed.toml $(CROSSED_BENCHES) -j 2 --out build/crossed
+	$(PYTHON) -m measure.crossed build/crossed corners/crossed.toml doc/crossed_corners.rst
 
 # datasheet plots from the last sign-off run (needs matplotlib)
 plots:

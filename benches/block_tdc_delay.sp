@@ -36,6 +36,7 @@ bover over 0 v = v(xc) - v(vth)
 
 .csparam vdd={vdd}
 .csparam t_top={t_top}
+.csparam t_coarse={t_coarse}
 .save v(xc) v(vth) v(cmp) v(over) v(vout)
 .tran 1n {t_fine + 0.2/fine_slope + 20n}
 
@@ -43,12 +44,14 @@ bover over 0 v = v(xc) - v(vth)
 run
 rusage totiter traniter tranpoints trantime
 let half = vdd / 2
-meas tran t_cross_up when v(over)=0 rise=1
-meas tran t_cmp_up when v(cmp)=$&half rise=1
+* Charge injection when A's top plate opens can lift the summing node past vth before the preset, so
+* the coarse crossing is searched from the start of the coarse slope.
+meas tran t_cross_up when v(over)=0 rise=1 from=$&t_coarse
+meas tran t_cmp_up when v(cmp)=$&half rise=1 from=$&t_coarse
 meas tran t_cross_down when v(over)=0 fall=1 from=$&t_top
 meas tran t_cmp_down when v(cmp)=$&half fall=1 from=$&t_top
-meas tran t_up_a when v(over)=-2m rise=1
-meas tran t_up_b when v(over)=2m rise=1
+meas tran t_up_a when v(over)=-2m rise=1 from=$&t_coarse
+meas tran t_up_b when v(over)=2m rise=1 from=$&t_coarse
 meas tran t_down_a when v(over)=2m fall=1 from=$&t_top
 meas tran t_down_b when v(over)=-2m fall=1 from=$&t_top
 meas tran vout_up find v(vout) at=$&t_cross_up

@@ -102,3 +102,46 @@ cancels the kick.
 
 **Fine output resistance.** With 55 mV across the main device the fine current varied 3 to 11 % over
 0.4 to 1.4 V. The cascode's W/L is now eight times the main device's, and the variation is 0.9 %.
+
+Block benches
+-------------
+
+**Comparator sweeps through the logic.** A DC sweep of the threshold comparator with ``cbsc_logic``
+as its load needed gmin stepping at every point and ran for six minutes at tt. The offset bench
+(``block_tdc_offset``) sweeps the comparator alone, because the logic's gates draw no static
+current, and the noise bench finds the balance point by secant and bisection steps on single
+operating points, about 40 of them in 7 s.
+
+**A crossing at the sampling instant.** In ``block_tdc_delay`` at ff_hot the coarse delay was read
+from a crossing at 6 ns, where the charge injected as A's top plate opens lifts the summing node a
+few mV past vth (the summing-node slope read 0.03 V/us instead of 3 V/us). The crossings are now
+searched from the start of the coarse slope.
+
+**Fine slope and fine current.** On the stage's vout load the fine sink's current varies by 1.9 %
+(tt), 2.8 % (ss_cold) and 1.4 % (ff_hot) from 0.4 to 1.4 V, but the slope varies by 5.7, 4.4 and
+4.5 %: the capacitance on vout falls as vout drops, mostly because the PMOS halves of the load
+switches turn off below about 0.6 V (``block_ramps``, schematic, with A's top plate on vcm to stand
+for a balanced summing node). The row of our own is therefore set on the current. The slope's
+spread comes from the core's switches and is open.
+
+**Coarse rise time.** The coarse ramp takes 154 ns (tt), 181 ns (ss_cold) and 133 ns (ff_hot) from
+e1 to 1.45 V on the stage's load (``block_ramps``, schematic), against the 150 ns we had planned. Its
+current is 11.8, 11.1 and 12.6 uA at vout = 0.9 V, and the vout load is about 1.38 pF at ss_cold. The
+edge-to-S margin that this budget protects still holds with over 300 ns in the converter runs, so
+the current was left as it is and the row stays open.
+
+**Comparator noise from a capacitive source.** Driven through the summing node's capacitors instead
+of an ideal source, the comparator's input met a resonance near 45 MHz, where the gain from the
+reference behind C2 to the comparator input rose from 0.31 to 6.3. The input pair works as a source
+follower into the tail node, and its input looks inductive into a purely capacitive source. The
+select switch's resistance damps this, so the noise bench carries a copy of the closed select switch.
+With it the comparator reads 209 uV (tt), 343 uV (ss_cold) and 147 uV (ff_hot) at its input, against
+108, 100 and 128 uV from an ideal source. At tt, a noiseless 5 kOhm in place of the switch gives
+170 uV and a noisy one 201 uV, so the switch's thermal noise and the comparator's response to a
+capacitive source each account for part of the rise; the switch is weakest at ss_cold. Not fixed.
+
+**Threshold comparator offset.** Over 30 mismatch samples at tt the static offset has a sigma of
+1.8 mV and reaches 4.4 mV (``block_tdc_offset``), which is about 14 mV at vout. That is most of the
+20 mV of residue offset that once cost 20 codes. From the device areas we estimate about 1 mV from the
+input pair (42 um2 a device) and most of the rest from the 2.5 um2 PMOS diode loads; this split was
+not simulated. Not fixed.
