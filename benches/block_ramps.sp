@@ -73,6 +73,7 @@ meas tran ic_09 find i(vam_coarse) at=$&t_09
 meas tran ic_145 find i(vam_coarse) at=$&t_145
 meas tran ic_max max i(vam_coarse) from=$&t_04 to=$&t_145
 meas tran ic_min min i(vam_coarse) from=$&t_04 to=$&t_145
+meas tran ic_peak max i(vam_coarse) from=$&t_e1 to=$&t_145
 meas tran ceiling max v(vout) from=400n to=420n
 let target = 0.95 * ic_09
 meas tran t_on when i(vam_coarse)=$&target rise=1
@@ -81,6 +82,7 @@ let coarse_current_04_ua = 1e6 * ic_04
 let coarse_current_145_ua = 1e6 * ic_145
 let coarse_current_min_ua = 1e6 * ic_min
 let coarse_current_max_ua = 1e6 * ic_max
+let coarse_peak_ua = 1e6 * ic_peak
 let coarse_turn_on_ns = 1e9 * (t_on - t_e1)
 let coarse_rise_ns = 1e9 * (t_145 - t_e1)
 let coarse_ceiling_v = ceiling
@@ -89,6 +91,7 @@ echo "coarse_current_04_ua = $&coarse_current_04_ua"
 echo "coarse_current_145_ua = $&coarse_current_145_ua"
 echo "coarse_current_min_ua = $&coarse_current_min_ua"
 echo "coarse_current_max_ua = $&coarse_current_max_ua"
+echo "coarse_peak_ua = $&coarse_peak_ua"
 echo "coarse_turn_on_ns = $&coarse_turn_on_ns"
 echo "coarse_rise_ns = $&coarse_rise_ns"
 echo "coarse_ceiling_v = $&coarse_ceiling_v"

@@ -145,3 +145,10 @@ capacitive source each account for part of the rise; the switch is weakest at ss
 20 mV of residue offset that once cost 20 codes. From the device areas we estimate about 1 mV from the
 input pair (42 um2 a device) and most of the rest from the 2.5 um2 PMOS diode loads; this split was
 not simulated. Not fixed.
+
+**Coarse turn-on at 1.62 V and 85 C.** At fs_hot (1.62 V, 85 C) the coarse source took 101 ns to reach
+95 % of its current and 231 ns to reach 1.45 V (``block_ramps`` at the crossed corners). Its cascode gate
+was pulled from avdd to vb (about 0.87 V) through one NMOS, whose drive ran out with its source near
+0.9 V and its body at ground, so the gate crept down over 120 ns. A PMOS driven by the inverted enable
+now sits beside it, which makes the turn-on 0.8 to 1.7 ns at every corner run, and the time to
+1.45 V 152 ns at fs_hot. The turn-on is now a row of our own at 10 ns.
