@@ -28,8 +28,9 @@ Rows
 Row                    Limit              ss_cold_low_rc ff_hot_low_vdd ff_cold sf_cold sf_hot fs_cold fs_hot ff_hot_high_rc Status                  Worst at
 ====================== ================== ============== ============== ======= ======= ====== ======= ====== ============== ======================= ==============
 coarse_ceiling         at least 1.45 V    1.62           1.607          1.98    1.62    1.62   1.619   1.595  1.963          met on the schematic    fs_hot
-coarse_rise            at most 150 ns     150.1          142.4          133.7   177.6   157.2  162     231.1  160.8          missed on the schematic fs_hot
-fine_current_variation at most 3 %        2.032          2.203          1.392   2.555   2.333  2.556   2.619  1.744          met on the schematic    fs_hot
+coarse_turn_on         at most 10 ns      1.648          1.39           0.871   0.936   1.336  3.007   1.65   0.8929         met on the schematic    fs_cold
+coarse_rise            at most 150 ns     149.9          138.6          133     177.7   156.8  159.3   152    155.3          missed on the schematic sf_cold
+fine_current_variation at most 3 %        2.033          2.205          1.384   2.555   2.334  2.556   2.61   1.732          met on the schematic    fs_hot
 coarse_delay           at most 10 ns      7.892          7.382          6.728   6.752   7.351  7.652   8.177  7.352          met on the schematic    fs_hot
 fine_delay             at most 50 ns      12.56          12.75          12.01   11.14   12.22  12.93   13.57  13.27          met on the schematic    fs_hot
 tdc_offset             at most 3 mV       0.025          0.025          0.025   0.025   0.025  0.025   0.125  0.025          met on the schematic    fs_hot
@@ -48,23 +49,24 @@ Figure                     ss_cold_low_rc ff_hot_low_vdd ff_cold sf_cold sf_hot 
 bias_coarse_ua             1.14           1.219          1.218   1.057   1.192  1.186   1.221  1.247
 bias_fine_ua               0.4897         0.502          0.5106  0.4915  0.5006 0.4914  0.5004 0.5159
 bias_comparator_ua         1.974          2.017          2.05    1.977   2.011  1.981   2.014  2.07
-coarse_current_ua          10.71          11.8           11.91   10.07   11.58  11.46   11.58  12.95
-coarse_current_04_ua       11.04          12.34          12.26   10.36   11.96  11.86   11.69  13.4
-coarse_current_145_ua      10.16          10.75          11.47   9.574   10.75  10.73   10.34  12.25
-coarse_current_min_ua      10.21          10.85          11.48   9.611   10.81  10.73   10.42  12.26
-coarse_current_max_ua      11.03          12.34          12.25   10.35   11.96  11.86   11.95  13.39
-coarse_turn_on_ns          1.935          6.583          1.679   1.004   1.924  6.29    101.4  8.504
-coarse_rise_ns             150.1          142.4          133.7   177.6   157.2  162     231.1  160.8
+coarse_current_ua          10.7           11.78          11.91   10.06   11.57  11.45   12.05  12.95
+coarse_current_04_ua       11.03          12.3           12.25   10.35   11.95  11.85   12.65  13.36
+coarse_current_145_ua      10.16          10.76          11.47   9.568   10.75  10.72   10.94  12.26
+coarse_current_min_ua      10.21          10.85          11.48   9.579   10.84  10.75   11.03  12.26
+coarse_current_max_ua      11.02          12.3           12.24   10.35   11.94  11.83   12.64  13.35
+coarse_peak_ua             15.19          14.33          17.85   16.05   15.95  13.1    13.81  17.09
+coarse_turn_on_ns          1.648          1.39           0.871   0.936   1.336  3.007   1.65   0.8929
+coarse_rise_ns             149.9          138.6          133     177.7   156.8  159.3   152    155.3
 coarse_ceiling_v           1.62           1.607          1.98    1.62    1.62   1.619   1.595  1.963
-fine_slope_v_per_us        0.3873         0.3901         0.4031  0.3486  0.3508 0.3413  0.3409 0.3204
+fine_slope_v_per_us        0.3873         0.3901         0.4031  0.3486  0.3508 0.3413  0.3409 0.3203
 fine_slope_min_v_per_us    0.3783         0.3862         0.3961  0.3404  0.3446 0.337   0.3362 0.3179
-fine_slope_max_v_per_us    0.4018         0.3989         0.4236  0.3594  0.364  0.3522  0.355  0.3287
-fine_slope_variation_pct   6.077          3.24           6.833   5.468   5.527  4.454   5.517  3.366
+fine_slope_max_v_per_us    0.4018         0.3989         0.4236  0.3594  0.364  0.3522  0.3549 0.3287
+fine_slope_variation_pct   6.077          3.24           6.835   5.468   5.527  4.454   5.487  3.369
 fine_current_ua            0.4908         0.504          0.5116  0.4935  0.5029 0.493   0.5026 0.5176
 fine_current_min_ua        0.4876         0.5004         0.5086  0.49    0.4992 0.4894  0.4987 0.5144
-fine_current_max_ua        0.4976         0.5115         0.5158  0.5027  0.511  0.5021  0.5119 0.5234
-fine_current_variation_pct 2.032          2.203          1.392   2.555   2.333  2.556   2.619  1.744
-fine_turn_on_ns            1.044          0.6314         0.4826  0.6295  0.5916 1.359   0.9279 0.4607
+fine_current_max_ua        0.4976         0.5116         0.5157  0.5027  0.511  0.5021  0.5119 0.5233
+fine_current_variation_pct 2.033          2.205          1.384   2.555   2.334  2.556   2.61   1.732
+fine_turn_on_ns            1.045          0.6328         0.4842  0.6293  0.5917 1.359   0.9257 0.4616
 ========================== ============== ============== ======= ======= ====== ======= ====== ==============
 
 block_tdc_offset
