@@ -152,3 +152,21 @@ was pulled from avdd to vb (about 0.87 V) through one NMOS, whose drive ran out 
 0.9 V and its body at ground, so the gate crept down over 120 ns. A PMOS driven by the inverted enable
 now sits beside it, which makes the turn-on 0.8 to 1.7 ns at every corner run, and the time to
 1.45 V 152 ns at fs_hot. The turn-on is now a row of our own at 10 ns.
+
+**Mismatch draws.** signoff runs each mismatch sample with the kit's ``MC_MM_SWITCH`` on and the
+sample's number as the seed. The kit draws one threshold shift for each device instance, scaled by
+one over the root of ``l * w * mult``, so an instance with ``m`` and ``mult`` stands for its units in
+aggregate and two devices that must mismatch independently must be two instances. Every matched
+pair in the comparators is drawn that way, and the two bit comparators are separate instances: over
+30 samples at tt their offsets are 1.9 +- 9.7 mV (the vrn comparator) and 3.9 +- 11.0 mV (the vrp
+comparator), with no correlation built in, and at most 30.6 mV (``block_bit_comparator``).
+
+Crossed corners
+---------------
+
+``make crossed`` runs every block bench once at eight corners beyond the three of the specification
+(slow transistors with low R and C at 0 C and 1.62 V, fast transistors at 1.62 V and 85 C and at 1.98 V
+and 0 C, sf and fs at 1.62 V and at 0 C and 85 C, fast transistors with high R and C) and writes the
+record *Crossed corners* beside these notes. The coarse turn-on failure above was found there. On the
+last run the coarse rise time (133 to 178 ns) and the comparator noise (140 to 303 uV) miss their
+rows as they do at the specification's corners, and every other row is met.
