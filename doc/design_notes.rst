@@ -157,9 +157,9 @@ now sits beside it, which makes the turn-on 0.8 to 1.7 ns at every corner run, a
 sample's number as the seed. The kit draws one threshold shift for each device instance, scaled by
 one over the root of ``l * w * mult``, so an instance with ``m`` and ``mult`` stands for its units in
 aggregate and two devices that must mismatch independently must be two instances. Every matched
-pair in the comparators is drawn that way, and the two bit comparators are separate instances: over
-30 samples at tt their offsets are 1.9 +- 9.7 mV (the vrn comparator) and 3.9 +- 11.0 mV (the vrp
-comparator), with no correlation built in, and at most 30.6 mV (``block_bit_comparator``).
+pair in the comparators is drawn that way, and the two bit comparators are separate instances, so
+each sample gives them different offsets. Over 30 samples at tt their offsets are 1.9 +- 9.7 mV (the
+vrn comparator) and 3.9 +- 11.0 mV (the vrp comparator), at most 30.6 mV (``block_bit_comparator``).
 
 Crossed corners
 ---------------
