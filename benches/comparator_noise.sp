@@ -37,7 +37,8 @@ vsum_src sum_s 0 0.903
 rsum sum_s sum 1e9 noisy=0
 rvout vcm vout 1e9 noisy=0
 
-* copy of the core's comparator select switch, closed, and the wire estimates of xa and xc
+* copies of the core's comparator select switch (closed) and top-plate switch (open), and the wire
+* estimates of xa and xc
 * The switch resistance damps a resonance near 45 MHz between the summing-node capacitance and
 * the comparator's input, whose pair acts as a source follower into the tail node.
 xsel_n cmp_in avdd sum 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
