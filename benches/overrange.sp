@@ -10,12 +10,10 @@ vin_src vin_s 0 pwl(0 0.390 {12*tclk} 0.390 {12*tclk+5n} 1.410 {24*tclk} 1.410 {
 + {36*tclk} 0.400 {36*tclk+5n} 1.400)
 rvin vin_s vin 1k
 
-* C2 reference switch closed, whichever reference it is (measurement only)
-bref_a ref_on_a 0 v = max(max(v(xadc.xstage.grefn_a), v(xadc.xstage.gvcm_a)), {vdd} - v(xadc.xstage.grefp_a_p))
-bref_b ref_on_b 0 v = max(max(v(xadc.xstage.grefn_b), v(xadc.xstage.gvcm_b)), {vdd} - v(xadc.xstage.grefp_b_p))
-
-.save v(vin) v(clk) v(vth) v(ref_on_a) v(ref_on_b) v(xadc.xstage.xlogic.s) v(xadc.xstage.preset) v(xadc.status)
-+ v(xadc.xstage.cmp) v(xadc.xstage.strobe) v(xadc.xstage.xc) v(xadc.xstage.swap_a) v(xadc.xstage.swap_b) v(xadc.xstage.xcore.xa) v(xadc.xstage.xcore.xb)
+.save v(vin) v(clk) v(vth) v(xadc.xstage.grefn_a) v(xadc.xstage.gvcm_a) v(xadc.xstage.grefp_a_p)
++ v(xadc.xstage.grefn_b) v(xadc.xstage.gvcm_b) v(xadc.xstage.grefp_b_p) v(xadc.xstage.xlogic.s)
++ v(xadc.xstage.preset) v(xadc.status) v(xadc.xstage.cmp) v(xadc.xstage.strobe) v(xadc.xstage.xc)
++ v(xadc.xstage.swap_a) v(xadc.xstage.swap_b) v(xadc.xstage.xcore.xa) v(xadc.xstage.xcore.xb)
 + v(xadc.xstage.gtop_a) v(xadc.xstage.gtop_b)
 .tran 10n {49*tclk+50n}
 
@@ -30,8 +28,10 @@ while k <= 4
 end
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(clk) v(vth) v(ref_on_a) v(ref_on_b) v(xadc.xstage.xlogic.s) v(xadc.xstage.preset) v(xadc.status)
-+ v(xadc.xstage.cmp) v(xadc.xstage.strobe) v(xadc.xstage.xc) v(xadc.xstage.swap_a) v(xadc.xstage.swap_b) v(xadc.xstage.xcore.xa) v(xadc.xstage.xcore.xb)
+wrdata waves.txt v(clk) v(vth) v(xadc.xstage.grefn_a) v(xadc.xstage.gvcm_a) v(xadc.xstage.grefp_a_p)
++ v(xadc.xstage.grefn_b) v(xadc.xstage.gvcm_b) v(xadc.xstage.grefp_b_p) v(xadc.xstage.xlogic.s)
++ v(xadc.xstage.preset) v(xadc.status) v(xadc.xstage.cmp) v(xadc.xstage.strobe) v(xadc.xstage.xc)
++ v(xadc.xstage.swap_a) v(xadc.xstage.swap_b) v(xadc.xstage.xcore.xa) v(xadc.xstage.xcore.xb)
 + v(xadc.xstage.gtop_a) v(xadc.xstage.gtop_b)
 .endc
 .end

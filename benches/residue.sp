@@ -1,51 +1,89 @@
-* residue: the stage alone, 21 inputs through one transfer with the middle digit
+* residue: the stage alone, 13 inputs, each through a first transfer and two later ones
 .param tclk={1/1.2e6}
 .param ripple_amp=0 ripple_delay=0 ripple_phase=0
 .csparam tclk={tclk}
+.csparam half={vdd/2}
 .include $ROOT/ip/cbsc_adc.spice
 
 .include $ROOT/benches/sources.spice
 
-* 0.65 to 1.15 V in 25 mV steps, one step a two-clock slot, changed while pair A is not on vin
-vin_src vin_s 0 pwl(0 0.65
-+ {2.5*tclk} 0.650 {2.5*tclk+5n} 0.675  {4.5*tclk} 0.675 {4.5*tclk+5n} 0.700  {6.5*tclk} 0.700 {6.5*tclk+5n} 0.725
-+ {8.5*tclk} 0.725 {8.5*tclk+5n} 0.750  {10.5*tclk} 0.750 {10.5*tclk+5n} 0.775  {12.5*tclk} 0.775 {12.5*tclk+5n} 0.800
-+ {14.5*tclk} 0.800 {14.5*tclk+5n} 0.825  {16.5*tclk} 0.825 {16.5*tclk+5n} 0.850  {18.5*tclk} 0.850 {18.5*tclk+5n} 0.875
-+ {20.5*tclk} 0.875 {20.5*tclk+5n} 0.900  {22.5*tclk} 0.900 {22.5*tclk+5n} 0.925  {24.5*tclk} 0.925 {24.5*tclk+5n} 0.950
-+ {26.5*tclk} 0.950 {26.5*tclk+5n} 0.975  {28.5*tclk} 0.975 {28.5*tclk+5n} 1.000  {30.5*tclk} 1.000 {30.5*tclk+5n} 1.025
-+ {32.5*tclk} 1.025 {32.5*tclk+5n} 1.050  {34.5*tclk} 1.050 {34.5*tclk+5n} 1.075  {36.5*tclk} 1.075 {36.5*tclk+5n} 1.100
-+ {38.5*tclk} 1.100 {38.5*tclk+5n} 1.125  {40.5*tclk} 1.125 {40.5*tclk+5n} 1.150)
+* 0.65 to 1.15 V in 13 steps, one step a four-clock slot, changed while pair A is not on vin
+vin_src vin_s 0 pwl(0 0.6500
++ {3.5*tclk} 0.6500 {3.5*tclk+5n} 0.6917  {7.5*tclk} 0.6917 {7.5*tclk+5n} 0.7333
++ {11.5*tclk} 0.7333 {11.5*tclk+5n} 0.7750  {15.5*tclk} 0.7750 {15.5*tclk+5n} 0.8167
++ {19.5*tclk} 0.8167 {19.5*tclk+5n} 0.8583  {23.5*tclk} 0.8583 {23.5*tclk+5n} 0.9000
++ {27.5*tclk} 0.9000 {27.5*tclk+5n} 0.9417  {31.5*tclk} 0.9417 {31.5*tclk+5n} 0.9833
++ {35.5*tclk} 0.9833 {35.5*tclk+5n} 1.0250  {39.5*tclk} 1.0250 {39.5*tclk+5n} 1.0667
++ {43.5*tclk} 1.0667 {43.5*tclk+5n} 1.1083  {47.5*tclk} 1.1083 {47.5*tclk+5n} 1.1500)
 rvin vin_s vin 1k
 
-* phases as the controller's bridges give them: one clock of tracking, then one transfer on A with vcm
-* on C2. The digit is fixed, so the idle clock of the first decision shrinks to 50 ns, which still
-* opens the top plate long before the bottom plates leave vin.
-vtrack track 0 pulse(0 {vdd} {tclk} 1n 1n {tclk-50n} {2*tclk})
-vsel sel_in 0 pulse(0 {vdd} {tclk} 1n 1n {tclk-50n} {2*tclk})
+* phases as the controller's bridges give them. Each slot has one clock of tracking, then the first
+* transfer on A with vcm on C2, a later one on B and another on A. The digit of the first decision is
+* fixed, so its idle clock shrinks to 50 ns, which still opens the top plate long before the bottom
+* plates leave vin. The later transfers take refp when the residue they start from is above 1.1 V and
+* refn below 0.7 V, so every residue stays inside 0.4 to 1.4 V.
+vtrack track 0 pulse(0 {vdd} {tclk} 1n 1n {tclk-50n} {4*tclk})
+vsel sel_in 0 pulse(0 {vdd} {tclk} 1n 1n {tclk-50n} {4*tclk})
 vxfer_a xfer_a 0 pulse(0 {vdd} {2*tclk} 1n 1n {tclk-1n} {2*tclk})
-vxfer_b xfer_b 0 0
-vrefp_sel refp 0 0
-vrefn_sel refn 0 0
+vxfer_b xfer_b 0 pulse(0 {vdd} {3*tclk} 1n 1n {tclk-1n} {4*tclk})
+vrefp_sel refp 0 pwl(0 0
++ {36*tclk} {0} {36*tclk+1n} {vdd}  {37*tclk} {vdd} {37*tclk+1n} {0}
++ {39*tclk} {0} {39*tclk+1n} {vdd}  {40*tclk} {vdd} {40*tclk+1n} {0}
++ {43*tclk} {0} {43*tclk+1n} {vdd}  {44*tclk} {vdd} {44*tclk+1n} {0}
++ {47*tclk} {0} {47*tclk+1n} {vdd}  {49*tclk} {vdd} {49*tclk+1n} {0}
++ {51*tclk} {0} {51*tclk+1n} {vdd}  {53*tclk} {vdd} {53*tclk+1n} {0})
+vrefn_sel refn 0 pwl(0 0
++ {3*tclk} {0} {3*tclk+1n} {vdd}  {5*tclk} {vdd} {5*tclk+1n} {0}
++ {7*tclk} {0} {7*tclk+1n} {vdd}  {9*tclk} {vdd} {9*tclk+1n} {0}
++ {11*tclk} {0} {11*tclk+1n} {vdd}  {12*tclk} {vdd} {12*tclk+1n} {0}
++ {15*tclk} {0} {15*tclk+1n} {vdd}  {16*tclk} {vdd} {16*tclk+1n} {0}
++ {20*tclk} {0} {20*tclk+1n} {vdd}  {21*tclk} {vdd} {21*tclk+1n} {0})
 vstrobe strobe_in 0 0
 
 xst avdd 0 vin vrefp vrefn vcm vth vrp vrn ibias track xfer_a xfer_b refp refn sel_in strobe_in
 + hi lo status cbsc_stage
 
-.save v(vin) v(xst.xcore.b1b) v(xst.xcore.b2b) v(xst.xcore.xb)
-.tran 10n {43*tclk}
+.save v(vin) v(xst.xcore.b1a) v(xst.xcore.xa) v(xst.xcore.b1b) v(xst.xcore.xb) v(xst.gtop_a) v(xst.gtop_b)
+.tran 10n {53*tclk}
 
 .control
 run
+compose step_ba values 0 0 0 0 1 1 1 1 1 2 2 2 2
+compose step_ab values 0 0 1 1 0 1 1 1 2 1 1 2 2
+* Each residue is read just before the load pair's top plate opens, while its summing node is still
+* on vcm. Later the bit comparators' strobe kicks vout, and the floating summing node keeps its charge
+* but not its voltage, so a reading across C1 after that would count the kick as residue.
 let k = 1
-while k <= 21
-  let sampled_at = tclk * (2 * k) - 51e-9
-  let held_at = tclk * (2 * k + 1) - 20e-9
+while k <= 13
+  let start = tclk * (4 * k - 3)
+  let sampled_at = start + tclk - 51e-9
   meas tran vin_sampled find v(vin) at=$&sampled_at
+  echo "sample $&k $&vin_sampled"
+  let after = start + tclk
+  meas tran opens when v(xst.gtop_b)=$&half fall=1 td=$&after
+  let held_at = opens - 0.5e-9
   meas tran bottom find v(xst.xcore.b1b) at=$&held_at
   meas tran top find v(xst.xcore.xb) at=$&held_at
   let held = bottom - top
-  echo "sample $&k $&vin_sampled"
   echo "held $&k $&held"
+  let after = start + 2 * tclk
+  meas tran opens when v(xst.gtop_a)=$&half fall=1 td=$&after
+  let held_at = opens - 0.5e-9
+  meas tran bottom find v(xst.xcore.b1a) at=$&held_at
+  meas tran top find v(xst.xcore.xa) at=$&held_at
+  let held = bottom - top
+  let step = step_ba[k - 1] - 1
+  echo "held_ba $&k $&held"
+  echo "step_ba $&k $&step"
+  let after = start + 3 * tclk
+  meas tran opens when v(xst.gtop_b)=$&half fall=1 td=$&after
+  let held_at = opens - 0.5e-9
+  meas tran bottom find v(xst.xcore.b1b) at=$&held_at
+  meas tran top find v(xst.xcore.xb) at=$&held_at
+  let held = bottom - top
+  let step = step_ab[k - 1] - 1
+  echo "held_ab $&k $&held"
+  echo "step_ab $&k $&step"
   let k = k + 1
 end
 .endc

@@ -1,4 +1,4 @@
-* staircase: eight DC inputs, one conversion each, back to back
+* staircase: eight DC inputs, one conversion each, back to back, every transfer timed
 .param tclk={1/1.2e6}
 .param ripple_amp=0 ripple_delay=0 ripple_phase=0
 .csparam tclk={tclk}
@@ -7,14 +7,20 @@
 .include $ROOT/benches/fixture.spice
 
 * interleaved order, so every conversion after the first follows a distant input
-vin_src vin_s 0 pwl(0 0.4625
-+ {12*tclk} 0.4625 {12*tclk+5n} 1.3375  {24*tclk} 1.3375 {24*tclk+5n} 0.5875
-+ {36*tclk} 0.5875 {36*tclk+5n} 1.2125  {48*tclk} 1.2125 {48*tclk+5n} 0.7125
-+ {60*tclk} 0.7125 {60*tclk+5n} 1.0875  {72*tclk} 1.0875 {72*tclk+5n} 0.8375
-+ {84*tclk} 0.8375 {84*tclk+5n} 0.9625)
+* The inputs sit 7.3 mV above the odd multiples of 62.5 mV from vcm, so no residue settles on vcm
+* after a few transfers and every transfer carries a signal.
+vin_src vin_s 0 pwl(0 0.4698
++ {12*tclk} 0.4698 {12*tclk+5n} 1.3448  {24*tclk} 1.3448 {24*tclk+5n} 0.5948
++ {36*tclk} 0.5948 {36*tclk+5n} 1.2198  {48*tclk} 1.2198 {48*tclk+5n} 0.7198
++ {60*tclk} 0.7198 {60*tclk+5n} 1.0948  {72*tclk} 1.0948 {72*tclk+5n} 0.8448
++ {84*tclk} 0.8448 {84*tclk+5n} 0.9698)
 rvin vin_s vin 1k
 
-.save v(vin)
+.save v(vin) v(clk) v(vth) v(xadc.xstage.grefn_a) v(xadc.xstage.gvcm_a) v(xadc.xstage.grefp_a_p)
++ v(xadc.xstage.grefn_b) v(xadc.xstage.gvcm_b) v(xadc.xstage.grefp_b_p) v(xadc.xstage.xlogic.s)
++ v(xadc.xstage.preset) v(xadc.status) v(xadc.xstage.cmp) v(xadc.xstage.strobe) v(xadc.xstage.xc)
++ v(xadc.xstage.swap_a) v(xadc.xstage.swap_b) v(xadc.xstage.xcore.xa) v(xadc.xstage.xcore.xb)
++ v(xadc.xstage.gtop_a) v(xadc.xstage.gtop_b)
 .tran 10n {97*tclk+50n}
 
 .control
@@ -26,5 +32,12 @@ while k <= 8
   echo "sample $&k $&vin_sampled"
   let k = k + 1
 end
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(clk) v(vth) v(xadc.xstage.grefn_a) v(xadc.xstage.gvcm_a) v(xadc.xstage.grefp_a_p)
++ v(xadc.xstage.grefn_b) v(xadc.xstage.gvcm_b) v(xadc.xstage.grefp_b_p) v(xadc.xstage.xlogic.s)
++ v(xadc.xstage.preset) v(xadc.status) v(xadc.xstage.cmp) v(xadc.xstage.strobe) v(xadc.xstage.xc)
++ v(xadc.xstage.swap_a) v(xadc.xstage.swap_b) v(xadc.xstage.xcore.xa) v(xadc.xstage.xcore.xb)
++ v(xadc.xstage.gtop_a) v(xadc.xstage.gtop_b)
 .endc
 .end

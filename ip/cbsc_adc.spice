@@ -17,7 +17,7 @@ xdrv track xfer_a xfer_b refp refn sel_in top_a top_b ptr_a preset
 
 * threshold detection and sequencing
 xcmp xc vth cmp ibcmp avdd avss tdc_comparator
-xlogic cmp swap_a swap_b gtop_a gtop_b track strobe_in preset e1 e2 top_a top_b ptr_a strobe status
+xlogic cmp swap_a swap_b gtop_a gtop_b gcmp_a gcmp_b track strobe_in preset e1 e2 top_a top_b ptr_a strobe status
 + avdd avss cbsc_logic
 
 * ramps and bias

@@ -1,6 +1,6 @@
 * CBSC transfer sequencer: preset one-shots, crossing latches, top-plate latches, strobe and status
 
-.subckt cbsc_logic cmp swap_a swap_b gtop_a gtop_b track strobe_in preset e1 e2 top_a top_b ptr_a
+.subckt cbsc_logic cmp swap_a swap_b gtop_a gtop_b gcmp_a gcmp_b track strobe_in preset e1 e2 top_a top_b ptr_a
 + strobe status avdd avss
 
 * filtered logic supply
@@ -29,15 +29,21 @@ xlatebn late_b slow_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 xearlybp early_b late_b vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xearlybn early_b late_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* preset while a new transfer is early, run once it is late
+* preset while a new transfer is early and the load pair's top plate is closed, run once it is late
+* The top-plate gate holds the preset back until the new load pair's summing node has its switch to
+* vcm, which then limits how far that node follows vout down.
 xpren1 preset_b swap_a pre_m1 avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpren2 pre_m1 early_a avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpren3 preset_b swap_b pre_m2 avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpren4 pre_m2 early_b avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpren2 pre_m1 early_a pre_m4 avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpren3 pre_m4 gtop_b avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpren4 preset_b swap_b pre_m2 avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpren5 pre_m2 early_b pre_m5 avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpren6 pre_m5 gtop_a avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xprep1 pre_m3 swap_a vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xprep2 pre_m3 early_a vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xprep3 preset_b swap_b pre_m3 vdd_logic sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xprep4 preset_b early_b pre_m3 vdd_logic sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xprep3 pre_m3 gtop_b vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xprep4 preset_b swap_b pre_m3 vdd_logic sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xprep5 preset_b early_b pre_m3 vdd_logic sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xprep6 preset_b gtop_a pre_m3 vdd_logic sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xpreop preset preset_b vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xpreon preset preset_b avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrunn1 run_b swap_a run_m1 avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -115,41 +121,65 @@ xe2p3 e2_b s_b vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24
 xe2op e2 e2_b vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives the fine ramp switch
 xe2on e2 e2_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* top-plate latch of pair A: S sets it in the load phase, only the next load phase clears it
-xlatan1 lata_m1 swap_b avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlatan2 lat_a_b s lata_m2 avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlatan3 lata_m2 late_b lata_m1 avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlatan4 lat_a_b lat_a lata_m1 avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlatap1 lat_a_b swap_b vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlatap2 lata_m3 s vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xlatap3 lata_m3 late_b vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xlatap4 lat_a_b lat_a lata_m3 vdd_logic sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* top-plate gate of pair A: closed in its load phase until S, and until the comparator has
+* joined it and settled, so the comparator's input charge is part of what the pair samples
+xlatan1 lat_a_b s lata_m1 avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlatan2 lata_m1 late_b lata_m2 avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlatan3 lata_m2 swap_b avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlatap1 lat_a_b s vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlatap2 lat_a_b late_b vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlatap3 lat_a_b swap_b vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xlatap lat_a lat_a_b vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xlatan lat_a lat_a_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* comparator on pair A for about 35 ns at tt before its top plate may open
+xcrdap cslow_a gcmp_a vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ fast reset when the comparator leaves
+xcrdan1 cslow_a gcmp_a cstarve_a avss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ starved pull-down
+xcrdan2 cstarve_a gcmp_a avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcrdac cslow_a avss sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66  $ 150 fF timing capacitor
+xcrda1p cready_a cslow_a vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcrda1n cready_a cslow_a avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcrda2p cwait_a cready_a vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcrda2n cwait_a cready_a avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 xtopan1 top_a_b track avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtopan2 topa_m1 swap_b avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtopan3 top_a_b lat_a_b topa_m1 avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtopan4 top_a_b cwait_a topa_m1 avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtopap1 topa_m2 track vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xtopap2 top_a_b swap_b topa_m2 vdd_logic sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xtopap3 top_a_b lat_a_b topa_m2 vdd_logic sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xtopap3 topa_m3 lat_a_b topa_m2 vdd_logic sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xtopap4 top_a_b cwait_a topa_m3 vdd_logic sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xtopaop top_a top_a_b vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtopaon top_a top_a_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* top-plate latch of pair B: S sets it in the load phase, only the next load phase clears it
-xlatbn1 latb_m1 swap_a avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlatbn2 lat_b_b s latb_m2 avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlatbn3 latb_m2 late_a latb_m1 avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlatbn4 lat_b_b lat_b latb_m1 avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlatbp1 lat_b_b swap_a vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlatbp2 latb_m3 s vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xlatbp3 latb_m3 late_a vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xlatbp4 lat_b_b lat_b latb_m3 vdd_logic sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* top-plate gate of pair B: closed in its load phase until S, and until the comparator has
+* joined it and settled, so the comparator's input charge is part of what the pair samples
+xlatbn1 lat_b_b s latb_m1 avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlatbn2 latb_m1 late_a latb_m2 avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlatbn3 latb_m2 swap_a avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlatbp1 lat_b_b s vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlatbp2 lat_b_b late_a vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlatbp3 lat_b_b swap_a vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xlatbp lat_b lat_b_b vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xlatbn lat_b lat_b_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* comparator on pair B for about 35 ns at tt before its top plate may open
+xcrdbp cslow_b gcmp_b vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ fast reset when the comparator leaves
+xcrdbn1 cslow_b gcmp_b cstarve_b avss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ starved pull-down
+xcrdbn2 cstarve_b gcmp_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcrdbc cslow_b avss sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66  $ 150 fF timing capacitor
+xcrdb1p cready_b cslow_b vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcrdb1n cready_b cslow_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcrdb2p cwait_b cready_b vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcrdb2n cwait_b cready_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 xtopbn1 topb_m1 swap_a avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtopbn2 top_b_b lat_b_b topb_m1 avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtopbn3 top_b_b cwait_b topb_m1 avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtopbp1 top_b_b swap_a vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtopbp2 top_b_b lat_b_b vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtopbp2 topb_m2 lat_b_b vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xtopbp3 top_b_b cwait_b topb_m2 vdd_logic sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xtopbop top_b top_b_b vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtopbon top_b top_b_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -192,19 +222,16 @@ xsto2p strobe strobe_late_b vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=2.52 l
 xsto2n strobe strobe_late_b avss avss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * latch node loading
-* About 25 fF on each latch node keeps a long solver step from settling a latch in its other
-* state while the comparator switches; it costs a fraction of a ns of gate delay.
-xhold_c1 avss c1 avss avss sky130_fd_pr__nfet_01v8 w=1.7 l=1.7 ad=0.493 as=0.493 pd=3.98 ps=3.98
-xhold_c1_b avss c1_b avss avss sky130_fd_pr__nfet_01v8 w=1.7 l=1.7 ad=0.493 as=0.493 pd=3.98 ps=3.98
-xhold_s avss s avss avss sky130_fd_pr__nfet_01v8 w=1.7 l=1.7 ad=0.493 as=0.493 pd=3.98 ps=3.98
-xhold_s_b avss s_b avss avss sky130_fd_pr__nfet_01v8 w=1.7 l=1.7 ad=0.493 as=0.493 pd=3.98 ps=3.98
-xhold_lat_a avss lat_a avss avss sky130_fd_pr__nfet_01v8 w=1.7 l=1.7 ad=0.493 as=0.493 pd=3.98 ps=3.98
-xhold_lat_a_b avss lat_a_b avss avss sky130_fd_pr__nfet_01v8 w=1.7 l=1.7 ad=0.493 as=0.493 pd=3.98 ps=3.98
-xhold_lat_b avss lat_b avss avss sky130_fd_pr__nfet_01v8 w=1.7 l=1.7 ad=0.493 as=0.493 pd=3.98 ps=3.98
-xhold_lat_b_b avss lat_b_b avss avss sky130_fd_pr__nfet_01v8 w=1.7 l=1.7 ad=0.493 as=0.493 pd=3.98 ps=3.98
-xhold_ptr_a avss ptr_a avss avss sky130_fd_pr__nfet_01v8 w=1.7 l=1.7 ad=0.493 as=0.493 pd=3.98 ps=3.98
-xhold_ptr_b avss ptr_b avss avss sky130_fd_pr__nfet_01v8 w=1.7 l=1.7 ad=0.493 as=0.493 pd=3.98 ps=3.98
-xhold_low_q avss low_q avss avss sky130_fd_pr__nfet_01v8 w=1.7 l=1.7 ad=0.493 as=0.493 pd=3.98 ps=3.98
-xhold_low_qb avss low_qb avss avss sky130_fd_pr__nfet_01v8 w=1.7 l=1.7 ad=0.493 as=0.493 pd=3.98 ps=3.98
+* Linear capacitors on the latch nodes keep a long solver step from settling a latch in its other
+* state while the comparator switches. At Gear trtol 1 with KLU the S latch set itself in one 1 ns
+* step as the fine crossing began, with 25 fF on its nodes; 100 fF holds it.
+xhold_c1 c1 avss sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 50 fF, more delays the coarse stop
+xhold_c1_b c1_b avss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xhold_s s avss sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 100 fF
+xhold_s_b s_b avss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xhold_ptr_a ptr_a avss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5  $ 25 fF
+xhold_ptr_b ptr_b avss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xhold_low_q low_q avss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xhold_low_qb low_qb avss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 .ends cbsc_logic

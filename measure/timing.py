@@ -1,9 +1,8 @@
-"""Transfer timing figures for the design review rows."""
+"""Transfer timing figures for the design review rows, from a converter bench's waveform file."""
 
 import os
-import sys
 
-from measure.records import RecordError, read_waves, run_dir
+from measure.records import RecordError, read_waves
 from measure.transfers import analyse, supply
 
 
@@ -30,15 +29,13 @@ def figures(records):
     }
 
 
-def main():
-    records = analyse(read_waves(os.path.join(run_dir(), "waves.txt")), supply())
-    print(f"transfers = {len(records)}")
-    for name, value in figures(records).items():
+def read(folder):
+    """Timing figures of every transfer in the run folder's waveform file, with the transfer count."""
+    records = analyse(read_waves(os.path.join(folder, "waves.txt")), supply())
+    return {"transfers": len(records), **figures(records)}
+
+
+def report(values):
+    for name, value in values.items():
         print(f"{name} = {value:.4g}")
 
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (RecordError, ValueError) as problem:
-        sys.exit(f"transfer_timing: {problem}")

@@ -21,8 +21,12 @@ NODES = {
     "x_b": "v(xadc.xstage.xcore.xb)",
     "gtop_a": "v(xadc.xstage.gtop_a)",
     "gtop_b": "v(xadc.xstage.gtop_b)",
-    "ref_a": "v(ref_on_a)",
-    "ref_b": "v(ref_on_b)",
+    "refn_a": "v(xadc.xstage.grefn_a)",
+    "vcm_a": "v(xadc.xstage.gvcm_a)",
+    "refp_a": "v(xadc.xstage.grefp_a_p)",
+    "refn_b": "v(xadc.xstage.grefn_b)",
+    "vcm_b": "v(xadc.xstage.gvcm_b)",
+    "refp_b": "v(xadc.xstage.grefp_b_p)",
 }
 
 
@@ -59,7 +63,7 @@ def analyse(waves, vdd):
     s_rise, preset_rise, preset_fall = rises("s"), rises("preset"), falls("preset")
     cmp_rise, cmp_fall, strobe_rise = rises("cmp"), falls("cmp"), rises("strobe")
     top_fall = {"a": falls("gtop_a"), "b": falls("gtop_b")}
-    ref_rise = {"a": rises("ref_a"), "b": rises("ref_b")}
+    ref_rise = {name: crossings(time, reference_on(waves, name, vdd), half, rising=True) for name in ("a", "b")}
 
     records = []
     for start, stop in zip(edges, edges[1:]):
@@ -82,8 +86,8 @@ def analyse(waves, vdd):
             record["top_open"] = first_after(top_fall[load], record["s"] - 1e-9, stop)
             record["strobe"] = first_after(strobe_rise, record["s"], stop)
         if record["preset"] is not None and record["preset_end"] is not None:
-            node = wave("x_" + pair)
-            record["lowest_x"] = minimum_between(time, node, record["preset"], record["preset_end"])
+            record["lowest_x"] = min(minimum_between(time, wave("x_" + name), start, record["preset_end"])
+                                     for name in ("a", "b"))
             coarse = first_after(error_up, record["preset_end"], stop)
             if coarse is not None:
                 record["coarse_cross"] = coarse
@@ -96,6 +100,12 @@ def analyse(waves, vdd):
     if not records:
         raise RecordError("no transfer was found in the waveform file")
     return records
+
+
+def reference_on(waves, pair, vdd):
+    """Gate drive of the pair's C2 reference switch that is on, whichever reference it is."""
+    refn, vcm, refp = (waves[NODES[key + "_" + pair]] for key in ("refn", "vcm", "refp"))
+    return [max(n, c, vdd - p) for n, c, p in zip(refn, vcm, refp)]
 
 
 def value_at(time, value, moment):

@@ -5,7 +5,7 @@ import pytest
 
 from measure.codes import ideal_code, is_monotonic, pair_codes, rms_change, staircase_errors
 from measure.edges import crossings, first_after, minimum_between
-from measure.linefit import departures, fit_line, max_departure
+from measure.linefit import departures, fit_line, fit_with_step, max_departure, step_departures
 from measure.records import RecordError, read_codes, read_samples, read_waves
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -44,6 +44,29 @@ def test_fit_line_refuses_bad_input():
         fit_line([1, 2], [1])
     with pytest.raises(ValueError):
         fit_line([1, 1], [1, 2])
+
+
+def test_fit_with_step_known_answer():
+    x = [-0.4, -0.2, 0.0, 0.2, 0.4, 0.1]
+    step = [-1, 0, 0, 0, 1, 1]
+    y = [2 * a - 0.5 * b + 0.003 for a, b in zip(x, step)]
+    gain, step_gain, offset = fit_with_step(x, step, y)
+    assert gain == pytest.approx(2.0)
+    assert step_gain == pytest.approx(-0.5)
+    assert offset == pytest.approx(0.003)
+    bumped = list(y)
+    bumped[2] -= 0.001
+    assert min(step_departures(x, step, bumped)) < -0.0005
+    assert fit_with_step([0, 1, 2], [0, 0, 0], [1, 3, 5]) == pytest.approx((2.0, 0.0, 1.0))
+
+
+def test_fit_with_step_refuses_bad_input():
+    with pytest.raises(ValueError):
+        fit_with_step([0, 1], [0, 1], [1, 2])
+    with pytest.raises(ValueError):
+        fit_with_step([0, 1, 2], [0, 1], [1, 2, 3])
+    with pytest.raises(ValueError):
+        fit_with_step([0, 0, 0, 0], [0, 1, 0, 1], [1, 2, 1, 2])
 
 
 # codes

@@ -27,15 +27,19 @@ def pulse(*windows):
 
 
 def two_transfers():
-    """Transfer 1 on A (coarse 9 ns, fine 20 ns, S 575 ns before the edge), transfer 2 on B
-    (coarse 6 ns, fine 35 ns, S 465 ns before the edge)."""
+    """Transfer 1 on A (refn, coarse 9 ns, fine 20 ns, S 575 ns before the edge, load pair B down to
+    0.15 V in the preset), transfer 2 on B (refp, coarse 6 ns, fine 35 ns, S 465 ns before the edge)."""
     shapes = {
         CLOCK: pulse((0, 500), (1000, 1500), (2000, 2500)),
         VTH: [(0, 0.91)],
         NODES["swap_a"]: pulse((5, 999)),
         NODES["swap_b"]: pulse((1005, 1999)),
-        NODES["ref_a"]: pulse((4, 999)),
-        NODES["ref_b"]: pulse((1004, 1999)),
+        NODES["refn_a"]: pulse((4, 999)),
+        NODES["vcm_a"]: [(0, 0)],
+        NODES["refp_a"]: [(0, VDD)],
+        NODES["refn_b"]: [(0, 0)],
+        NODES["vcm_b"]: [(0, 0)],
+        NODES["refp_b"]: [(0, VDD), (1004, VDD), (1004.2, 0), (1999, 0), (1999.2, VDD)],
         NODES["preset"]: pulse((6, 46), (1008, 1048)),
         NODES["xc"]: [(0, 0.91), (10, 0.5), (46, 0.5), (100, 0.91), (130, 0.95), (400, 0.91), (420, 0.9),
                       (1010, 0.5), (1048, 0.5), (1100, 0.91), (1130, 0.95), (1500, 0.91), (1520, 0.9)],
@@ -46,7 +50,7 @@ def two_transfers():
         NODES["strobe"]: pulse((430, 999), (1541, 1999)),
         NODES["status"]: pulse((5, 100), (1005, 1100)),
         NODES["x_a"]: [(0, 0.9), (10, 0.3), (46, 0.35), (100, 0.9)],
-        NODES["x_b"]: [(0, 0.9), (1010, 0.25), (1048, 0.3), (1100, 0.9)],
+        NODES["x_b"]: [(0, 0.9), (20, 0.9), (30, 0.15), (60, 0.9), (1010, 0.25), (1048, 0.3), (1100, 0.9)],
     }
     times = [k * 0.5 for k in range(4200)]
     waves = {"time": [t * NS for t in times]}
@@ -62,9 +66,21 @@ def test_figures_pick_the_worst_transfer():
     assert result["edge_to_s_margin_ns"] == pytest.approx(465, abs=0.5)
     assert result["preset_after_swap_ns"] == pytest.approx(2, abs=0.3)
     assert result["strobe_after_open_ns"] == pytest.approx(3, abs=0.3)
-    assert result["lowest_summing_node_v"] == pytest.approx(0.25, abs=0.01)
+    assert result["lowest_summing_node_v"] == pytest.approx(0.15, abs=0.01)
     assert result["coarse_delay_ns"] == pytest.approx(9, abs=0.5)
     assert result["fine_delay_ns"] == pytest.approx(35, abs=0.5)
+
+
+def test_lowest_summing_node_covers_both_pairs():
+    records = analyse(two_transfers(), VDD)
+    assert records[0]["lowest_x"] == pytest.approx(0.15, abs=0.01)
+    assert records[1]["lowest_x"] == pytest.approx(0.25, abs=0.01)
+
+
+def test_reference_from_any_of_the_three_gates():
+    records = analyse(two_transfers(), VDD)
+    assert records[0]["reference"] == pytest.approx(4.1 * NS, abs=0.3 * NS)
+    assert records[1]["reference"] == pytest.approx(1004.1 * NS, abs=0.3 * NS)
 
 
 def test_transfer_without_s_is_a_stall_unless_timed_out():
