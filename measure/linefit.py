@@ -29,44 +29,24 @@ def max_departure(x, y):
     return max(abs(d) for d in departures(x, y))
 
 
-def fit_with_step(x, step, y):
-    """Least-squares y = gain * x + step_gain * step + offset, as (gain, step_gain, offset).
 
-    The step term is left out (step_gain 0) when every step is equal.
-    """
-    if not len(x) == len(step) == len(y):
-        raise ValueError(f"{len(x)} x values, {len(step)} steps and {len(y)} y values")
-    if len(set(step)) < 2:
-        gain, offset = fit_line(x, y)
-        return gain, 0.0, offset
-    if len(x) < 3:
-        raise ValueError("a line with a step needs at least three points")
-    columns = [x, step, [1.0] * len(x)]
-    normal = [[sum(a * b for a, b in zip(p, q)) for q in columns] for p in columns]
-    right = [sum(a * b for a, b in zip(p, y)) for p in columns]
-    return tuple(solve(normal, right))
-
-
-def step_departures(x, step, y):
-    """Each point's departure from the best-fit line with a step."""
-    gain, step_gain, offset = fit_with_step(x, step, y)
-    return [c - (gain * a + step_gain * b + offset) for a, b, c in zip(x, step, y)]
+def fit_groups(x, group, y):
+    """Least-squares lines of one common gain and an offset for each group, as (gain, {group: offset})."""
+    if not len(x) == len(group) == len(y):
+        raise ValueError(f"{len(x)} x values, {len(group)} group labels and {len(y)} y values")
+    members = {}
+    for a, g, b in zip(x, group, y):
+        members.setdefault(g, []).append((a, b))
+    means = {g: (sum(a for a, _ in pts) / len(pts), sum(b for _, b in pts) / len(pts)) for g, pts in members.items()}
+    sxx = sum((a - means[g][0]) ** 2 for a, g in zip(x, group))
+    if sxx == 0:
+        raise ValueError("no group has two different x values")
+    sxy = sum((a - means[g][0]) * (b - means[g][1]) for a, g, b in zip(x, group, y))
+    gain = sxy / sxx
+    return gain, {g: mean_y - gain * mean_x for g, (mean_x, mean_y) in means.items()}
 
 
-def solve(matrix, right):
-    """Solution of a small linear system by Gaussian elimination with partial pivoting."""
-    size = len(right)
-    rows = [list(row) + [value] for row, value in zip(matrix, right)]
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda r: abs(rows[r][column]))
-        if abs(rows[pivot][column]) < 1e-12:
-            raise ValueError("the points do not fix every term of the fit")
-        rows[column], rows[pivot] = rows[pivot], rows[column]
-        for r in range(column + 1, size):
-            share = rows[r][column] / rows[column][column]
-            rows[r] = [a - share * b for a, b in zip(rows[r], rows[column])]
-    result = [0.0] * size
-    for r in reversed(range(size)):
-        known = sum(rows[r][c] * result[c] for c in range(r + 1, size))
-        result[r] = (rows[r][size] - known) / rows[r][r]
-    return result
+def group_departures(x, group, y):
+    """Each point's departure from its group's line of the common gain."""
+    gain, offsets = fit_groups(x, group, y)
+    return [b - (gain * a + offsets[g]) for a, g, b in zip(x, group, y)]

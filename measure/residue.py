@@ -3,18 +3,24 @@
 import os
 import sys
 
-from measure.linefit import fit_line, fit_with_step, max_departure, step_departures
+from measure.linefit import fit_groups, fit_line, group_departures, max_departure
 from measure.records import RecordError, read_samples, run_dir
 
 VCM = 0.9
 
 
 def later(inputs, steps, held):
-    """Offset and largest departure of a later transfer, its reference step fitted as a term of its own."""
+    """Offset at vcm and largest departure of a later transfer.
+
+    The transfers that took refp, vcm or refn each get their own line of a common gain, so a reference
+    error shows as that line's offset and not as a departure.
+    """
     if not len(inputs) == len(steps) == len(held):
         raise RecordError(f"{len(inputs)} starting residues, {len(steps)} steps and {len(held)} held residues")
-    _, _, offset = fit_with_step(inputs, steps, held)
-    return offset, max(abs(d) for d in step_departures(inputs, steps, held))
+    if 0 not in steps:
+        raise RecordError("no later transfer took vcm, so its offset at vcm is unknown")
+    _, offsets = fit_groups(inputs, steps, held)
+    return offsets[0], max(abs(d) for d in group_departures(inputs, steps, held))
 
 
 def main():

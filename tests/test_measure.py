@@ -5,7 +5,7 @@ import pytest
 
 from measure.codes import ideal_code, is_monotonic, pair_codes, rms_change, staircase_errors
 from measure.edges import crossings, first_after, minimum_between
-from measure.linefit import departures, fit_line, fit_with_step, max_departure, step_departures
+from measure.linefit import departures, fit_groups, fit_line, group_departures, max_departure
 from measure.records import RecordError, read_codes, read_samples, read_waves
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -46,27 +46,26 @@ def test_fit_line_refuses_bad_input():
         fit_line([1, 1], [1, 2])
 
 
-def test_fit_with_step_known_answer():
+def test_fit_groups_known_answer():
     x = [-0.4, -0.2, 0.0, 0.2, 0.4, 0.1]
-    step = [-1, 0, 0, 0, 1, 1]
-    y = [2 * a - 0.5 * b + 0.003 for a, b in zip(x, step)]
-    gain, step_gain, offset = fit_with_step(x, step, y)
+    group = [-1, 0, 0, 0, 1, 1]
+    y = [2 * a - 0.5 * g + 0.003 + (0.001 if g == 1 else 0.0) for a, g in zip(x, group)]
+    gain, offsets = fit_groups(x, group, y)
     assert gain == pytest.approx(2.0)
-    assert step_gain == pytest.approx(-0.5)
-    assert offset == pytest.approx(0.003)
+    assert offsets[0] == pytest.approx(0.003)
+    assert offsets[1] == pytest.approx(-0.496)
+    assert offsets[-1] == pytest.approx(0.503)
     bumped = list(y)
-    bumped[2] -= 0.001
-    assert min(step_departures(x, step, bumped)) < -0.0005
-    assert fit_with_step([0, 1, 2], [0, 0, 0], [1, 3, 5]) == pytest.approx((2.0, 0.0, 1.0))
+    bumped[2] -= 0.003
+    assert min(group_departures(x, group, bumped)) == pytest.approx(-0.002)
+    assert max(group_departures(x, group, [-v for v in bumped])) == pytest.approx(0.002)
 
 
-def test_fit_with_step_refuses_bad_input():
+def test_fit_groups_refuses_bad_input():
     with pytest.raises(ValueError):
-        fit_with_step([0, 1], [0, 1], [1, 2])
+        fit_groups([0, 1, 2], [0, 1], [1, 2, 3])
     with pytest.raises(ValueError):
-        fit_with_step([0, 1, 2], [0, 1], [1, 2, 3])
-    with pytest.raises(ValueError):
-        fit_with_step([0, 0, 0, 0], [0, 1, 0, 1], [1, 2, 1, 2])
+        fit_groups([0, 1], [0, 1], [1, 2])
 
 
 # codes
