@@ -38,14 +38,83 @@ was rewritten with complex gates (about 170 devices) and the drivers with one co
 inverter a switch group (152), which halved the time. A conversion now takes about 150 to 250 s of
 CPU at tt, and a whole sign-off run 39 to 43 minutes on 8 cores.
 
+**Latches decided by the solver, again.** At Gear trtol 1 with KLU, one conversion of 1.3375 V at tt
+read 896 instead of 962 (timing bench), because pair B's top-plate latch set itself in one 0.58 ns
+step during a preset with S low. The top-plate gates now hold no state of their own: each is a NAND of
+the load phase (swap), the late part of the transfer and S, which already hold for the whole
+transfer, so nothing can set them in a preset. The residue bench then showed the S latch setting
+itself in one 1.07 ns step as the fine crossing began, 10 ns before the comparator output fell, which
+moved one residue by 4.3 mV (tt, Gear trtol 1 with KLU). The S and below-ground latch nodes now carry
+100 fF and the first-crossing latch 50 fF, as MIM capacitors in place of the 25 fF gate capacitors.
+One conversion of 1.3375 V from reset now reads the same code under Gear trtol 0.5 and Gear trtol 1
+with KLU at every corner (963 at tt, 960 at ss_cold, 962 at ff_hot), and the timing deck that flipped
+before reads 963 and 66 under the looser setting.
+
+**Cost of a conversion.** We measure one conversion of 1.3375 V from reset at tt (13 clocks) with
+``rusage all`` after ``run``, on the same machine, with other work running beside it, so the CPU
+seconds carry about 20 % of noise and the time points are the firmer figure.
+
+==========================================  ===========  ==========  ========  =======
+Run                                         Time points  Rejected    CPU (s)   Code
+==========================================  ===========  ==========  ========  =======
+first build, Gear trtol 0.5                 10,058       2,784       173       962
+first build, Gear trtol 1 with KLU          7,961        2,109       126       962
+this build, Gear trtol 0.5                  12,562       3,541       240       963
+this build, Gear trtol 1 with KLU           10,234       2,822       174       963
+==========================================  ===========  ==========  ========  =======
+
+Device evaluation takes 69 % of the analysis time (matrix load 119 s of 174 s in the first row),
+factoring 17 % and solving 5 %, and cbsc_logic and switch_drivers hold 330 of the 474 MOSFETs. In a
+transfer the accepted points crowd into three places: about 180 in the 5 ns after the clock edge, where
+the switch drivers break and make, about 100 at the coarse crossing, and about 200 around the fine
+crossing, S, the top-plate opening and the strobe. The slowed preset and the top-plate opening that
+now follows the comparator hand-over add about 140 points a transfer (25 %). ``itl4=40`` and
+``maxord=3`` left the point count unchanged. Gear trtol 1 with KLU saves about 25 % and keeps every
+code, but it moves later residues by up to 0.4 mV against trtol 0.5 (residue bench, tt) while first
+transfers agree within 0.04 mV: the step near the fine crossing sets the comparator's overshoot. So
+every bench still runs Gear at trtol 0.5 without KLU. What is left is the device count of the logic and
+drivers, which sets the cost of every point, and the number of separate switching events a transfer.
+
+The timing rows now come from the staircase's own waveforms, which saves the two conversions a corner
+of the former timing bench. The supply-ripple bench runs its nine conversions as separate ngspice
+processes from reset, three at a time, because the controller's co-simulation does not restart; each
+pays about 3 s of netlist parsing and one idle clock, so merging them would save under 10 % and change
+what the row measures.
+
 Stage
 -----
 
 **Residue offset from the threshold.** With vth at vcm + 10 mV every residue at tt came out 22 mV
 high. The plan assumed a 50 ns fine delay; the comparator has about 12 ns, so the fine overshoot at
 vout is only about 5 mV, and the comparator input sees the summing node through about 0.5 pF of its
-own capacitance. vth is now 0.903 V, which leaves the residue at vcm within 1 mV at tt (residue bench)
-and the codes 1 to 3 LSB above ideal over the corners (staircase bench).
+own capacitance. vth was set to 0.903 V, which left the residue of the first transfer at vcm within
+1 mV at tt (residue bench) and the codes 1 to 3 LSB above ideal over the corners (staircase bench).
+
+**Residue offset of later transfers.** The residue bench ran only a first transfer, whose comparator
+input comes fresh from tracking at vcm, and the later transfers sat 3 to 6 mV higher. The comparator
+input (about 0.5 pF with its Miller gain) used to join the new pair only as that pair's top plate
+opened, so it brought the old pair's voltage along. It now joins the load pair right after S while
+that pair's top plate is still on vcm, and the top plate opens once the comparator has been on the pair
+for about 35 ns at tt, so its charge is part of what the pair samples, as it is in tracking. The
+residue bench now runs 13 inputs, each through a first transfer (A to B, vcm) and two later ones (B to
+A and A to B, with refp or refn where the residue needs them). With vth at 0.903 V it gave 2.71 mV at
+vcm for the first transfer and 2.75 and 2.73 mV for the later ones, with departures of 0.17, 0.14 and
+0.15 mV (tt, schematic), so vth is now 0.902 V. Note that the bench reads each residue just before
+the load pair's top plate opens. Read at the end of the clock, after the bit comparators' strobe has
+kicked vout by about 8 mV, a later transfer seems 3 to 5 mV off, because the floating summing node
+keeps its charge but not its voltage.
+
+**Summing node of the new load pair in the preset.** The preset and the closing of the new load pair's
+top plate started on the same swap edge. vout fell in about 1 ns, far faster than the top switch can
+follow, and the pair's summing node went down with it to 0.12 V at tt and 0.02 to 0.04 V at ss_cold.
+The preset now also waits for that pair's top-plate gate, and the preset gate rises through about
+150 kOhm and 200 fF in the drivers, so vout falls over about 10 ns while the top switch holds the node.
+The lowest summing node of either pair from the swap to the end of the preset is now 0.41 V at tt
+(staircase).
+
+**Dyadic staircase inputs.** The eight staircase inputs were odd multiples of 62.5 mV from vcm, so
+every residue was exactly vcm by the third or fourth transfer. They now sit 7.3 mV higher (0.4698 to
+1.3448 V, 125 mV apart), so every transfer carries a residue.
 
 **Regular-Vt transmission gates at the slow corner.** A 1/1 um gate measured 250 kOhm near 0.85 V at
 ss_cold. The switches are low-Vt, with the pfet carrying the middle of the range.

@@ -20,13 +20,14 @@ Severity is *blocks* (the converter does not work), *margin* (a limit is at risk
      - The one-shot starts from ``swap_a`` or ``swap_b``, which the switch drivers raise only once the
        new pair's C2 sits on its reference. S sets a latch that holds the load pair's top plate open
        until that pair's next load phase. The comparator input moves to the new pair at S.
-     - ``transfer_timing`` rows ``preset_after_swap`` and ``summing_node_low``; staircase rows
+     - staircase timing rows ``preset_after_swap`` and ``summing_node_low``; staircase rows
    * - The fine overshoot left every residue about 22 mV low, so the residue loop ran away at the range
        ends, and a below-ground target or a missing coarse crossing stalled the transfer.
      - blocks
-     - vth is set from the measured residue offset (0.903 V at tt). A comparator already past vth when
-       the preset ends fires S at once, so the residue clips low. A coarse ramp that never crosses is
-       reported on the status line, which the controller samples at the falling edge and turns into +1.
+     - vth is set from the measured residue offset of every transfer (0.902 V at tt). A comparator
+       already past vth when the preset ends fires S at once, so the residue clips low. A coarse ramp
+       that never crosses is reported on the status line, which the controller samples at the falling
+       edge and turns into +1.
      - ``overrange`` rows; staircase rows
    * - The comparator noise row could not be met at 30 uA.
      - blocks
@@ -37,7 +38,7 @@ Severity is *blocks* (the converter does not work), *margin* (a limit is at risk
      - margin
      - The strobe follows the load pair's top-plate gate node after it has fallen; the first digit is
        strobed at the falling edge of clock 2.
-     - ``transfer_timing`` row ``strobe_after_open``
+     - staircase timing row ``strobe_after_open``
    * - Twelve clocks are exactly ten periods of the 1 MHz ripple, so every conversion of the ripple
        bench saw one phase.
      - margin
@@ -47,7 +48,7 @@ Severity is *blocks* (the converter does not work), *margin* (a limit is at risk
    * - The transfer time at the slow corner depended on a coarse delay bounded only at tt.
      - margin
      - The coarse delay and the margin from S to the next edge are measured at every corner.
-     - ``transfer_timing`` rows ``coarse_delay`` and ``edge_to_s_margin``
+     - staircase timing rows ``coarse_delay`` and ``edge_to_s_margin``
    * - The load-switch drop could change by 0.42 mV over the residue range while meeting its resistance
        bound.
      - margin

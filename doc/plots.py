@@ -28,14 +28,14 @@ def residue_plot(run, path):
     axes.axhline(-0.5, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("sampled input (V)")
     axes.set_ylabel("departure from line (mV)")
-    axes.set_title("Stage residue, middle digit (schematic)")
+    axes.set_title("Stage residue, first transfer (schematic)")
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=110)
 
 
 def transfer_plot(run, path):
-    waves = read_waves(os.path.join(run, "transfer_timing", "tt", "waves.txt"))
+    waves = read_waves(os.path.join(run, "staircase", "tt", "waves.txt"))
     tclk = 1 / 1.2e6
     start, stop = 4 * tclk, 5 * tclk
     inside = [k for k, t in enumerate(waves["time"]) if start <= t <= stop]
@@ -44,7 +44,7 @@ def transfer_plot(run, path):
     upper.plot(time, [waves["v(xadc.xstage.xc)"][k] for k in inside], label="summing node")
     upper.plot(time, [waves["v(vth)"][k] for k in inside], label="vth", linestyle="--")
     upper.set_ylabel("V")
-    upper.set_title("Transfer 1 of a 1.3375 V conversion at tt (schematic)")
+    upper.set_title("Transfer 1 of the 0.4698 V staircase conversion at tt (schematic)")
     upper.legend(fontsize=8)
     for name, label in [("v(xadc.xstage.preset)", "preset"), ("v(xadc.xstage.cmp)", "comparator"),
                         ("v(xadc.xstage.xlogic.s)", "S")]:
