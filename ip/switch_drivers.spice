@@ -195,12 +195,13 @@ xobtinp gbit_vin gbit_vin_p avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0
 * preset
 xipren preset_n preset avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xiprep preset_n preset avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* The preset gate rises through about 30 ns of RC, so vout falls over several top-switch time
+* The preset gate rises through about 10 ns of RC, so vout falls over a few top-switch time
 * constants and the new load pair's summing node, on its switch to vcm, stays well above ground.
-* It falls at once, so the coarse ramp starts cleanly.
+* It falls at once, so the coarse ramp starts cleanly. With 30 ns the comparator at ss_cold was
+* still recovering when the preset ended, and the transfer took its residue as below ground.
 xopren gpreset preset_n avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 um nfet gate
 xoprep gpreset_r preset_n avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrpre gpreset_r gpreset avss sky130_fd_pr__res_high_po w=0.35 l=160 $ about 150 kOhm
+xrpre gpreset_r gpreset avss sky130_fd_pr__res_high_po w=0.35 l=54 $ about 50 kOhm
 xcpre gpreset avss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF
 
 .ends switch_drivers
