@@ -108,9 +108,11 @@ keeps its charge but not its voltage.
 top plate started on the same swap edge. vout fell in about 1 ns, far faster than the top switch can
 follow, and the pair's summing node went down with it to 0.12 V at tt and 0.02 to 0.04 V at ss_cold.
 The preset now also waits for that pair's top-plate gate, and the preset gate rises through about
-150 kOhm and 200 fF in the drivers, so vout falls over about 10 ns while the top switch holds the node.
-The lowest summing node of either pair from the swap to the end of the preset is now 0.41 V at tt
-(staircase).
+50 kOhm and 200 fF in the drivers, so vout falls over several nanoseconds while the top switch holds
+the node. A first try with 150 kOhm held the node at 0.41 V (tt) and 0.40 V (ss_cold), but at ss_cold
+vout fell so late that the comparator, driven high at the start of the transfer, was still recovering
+when the preset ended. The transfer then took its target as below ground and fired S at once, and
+three of the eight staircase codes read 71 low (768 for 1.2198 V against 839 at tt).
 
 **Dyadic staircase inputs.** The eight staircase inputs were odd multiples of 62.5 mV from vcm, so
 every residue was exactly vcm by the third or fourth transfer. They now sit 7.3 mV higher (0.4698 to
