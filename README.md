@@ -37,17 +37,18 @@ command, on the bench named.
 |---|---|---|---|---|
 | Staircase at typical, worst of 8 codes after gain and offset | at most 1.5 LSB | 0 LSB nominal, 0.73 LSB worst of 3 mismatch samples | `staircase` | tt |
 | Staircase at every corner | at most 3 LSB | 0 LSB at every corner (codes 1 to 3 LSB above ideal, exactly 128 apart) | `staircase` | tt, ss_cold, ff_hot |
-| Residue linearity over a 1.0 V span | at most 0.5 mV, extracted | 0.11 to 0.33 mV on the schematic; the extracted row waits on the layout | `residue` | all three |
+| Residue linearity over a 1.0 V span | at most 0.5 mV, extracted | 0.18 mV on the schematic at tt, first and later transfers; the extracted row waits on the layout | `residue` | all three |
 | Comparator input noise to 100 MHz, an estimate from .noise | at most 150 uV rms | 108 (tt), 100 (ss_cold), 128 (ff_hot) uV rms | `comparator_noise` | all three |
 | Code change with 20 mVpp, 1 MHz on avdd, 8 phases | at most 1 LSB rms | 0 (tt), 0.71 (ss_cold, ff_hot) LSB rms | `supply_ripple` | all three |
 | Mean analog supply current | at most 90 uA (stretch 60 uA) | 59.2 uA | `supply_current` | tt |
 | Model SNDR, model agreement | at least 52 dB, at most 1 LSB | not built | | |
 | Controller bench, reset test, routing and slack | | not built | | |
-| Margin from S to the next edge (own row) | at least 100 ns | 328 ns worst | `transfer_timing` | ss_cold |
-| Preset start after the C2 reference switch closes (own row) | at least 0 ns | 0.33 ns worst | `transfer_timing` | ff_hot |
-| Strobe after the load pair's top plate opens (own row) | at least 0 ns | 0.20 ns worst | `transfer_timing` | ff_hot |
-| Lowest summing node during a preset (own row) | at least 0.1 V | 0.18 V | `transfer_timing` | ss_cold |
-| Comparator delay, coarse and fine crossing (own rows) | at most 10 ns and 50 ns | 7.8 ns and 13.4 ns worst | `transfer_timing` | all three |
+| Margin from S to the next edge (own row) | at least 100 ns | 431.5 ns (tt), 305.1 ns (ss_cold, preset RC before its last change) | `staircase` | all three |
+| Preset start after the C2 reference switch closes (own row) | at least 0 ns | 0.69 ns (tt), 1.07 ns (ss_cold) | `staircase` | all three |
+| Strobe after the load pair's top plate opens (own row) | at least 0 ns | 0.26 ns (tt), 0.38 ns (ss_cold) | `staircase` | all three |
+| Lowest summing node of either pair during a preset (own row) | at least 0.1 V | 0.41 V (tt), 0.40 V (ss_cold) | `staircase` | all three |
+| Comparator delay, coarse and fine crossing (own rows) | at most 10 ns and 50 ns | 7.6 and 12.9 ns (tt) | `staircase` | all three |
+| Residue offset at vcm of later transfers (own row) | within 5 mV of zero | -0.42 mV (tt) | `residue` | all three |
 | Over-range codes at 0.390, 0.400, 1.400, 1.410 V (own rows) | monotonic, 0 and 1023, no stall | met at every corner | `overrange` | all three |
 
 The residue's departure from its best-fit line, and one transfer of a conversion, both from the same
@@ -72,9 +73,9 @@ verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with d_co
 | `make convert` | builds the controller and runs the eight-code staircase at tt, eight conversions back to back, printing the codes; the main job |
 | `make check` | builds, runs the tests of the measurement scripts, then `signoff run` on every configuration in `signoff/` |
 
-One conversion takes about 150 to 250 s of CPU at tt (the `transfer_timing` bench, two conversions in
-312 to 510 s while the sign-off run kept eight cores busy). A whole sign-off run takes 39 to 43 minutes
-on 8 cores (280 to 290 CPU minutes), over the 30 minutes we aim at.
+One conversion takes about 220 to 250 s of CPU at tt under Gear trtol 0.5 (8 staircase conversions in
+2009 s while other work shared the machine). A whole sign-off run is estimated at 300 to 420 CPU
+minutes on the schematic, over the 200 we aim at; the design notes (Simulation) give the profile.
 
 ## Ports
 
@@ -83,7 +84,7 @@ on 8 cores (280 to 290 CPU minutes), over the 30 minutes we aim at.
 | avdd, avss | supply | 1.62 to 1.98 V |
 | vin | input | 0.4 to 1.4 V, driven through 1 kOhm by the benches |
 | vrefp, vcm, vrefn | input | 1.4 V, 0.9 V, 0.4 V, through 100 Ohm |
-| vth | input | 0.903 V, the crossing threshold, through 100 Ohm |
+| vth | input | 0.902 V, the crossing threshold, through 100 Ohm |
 | vrp, vrn | input | 1.025 V, 0.775 V, through 10 kOhm |
 | ibias | input | 2 uA into the pin |
 | clk, rst_n | input | 1.2 MHz, 50 % duty, active-low reset, through 50 Ohm with 1 ns edges |
