@@ -99,7 +99,9 @@ for about 35 ns at tt, so its charge is part of what the pair samples, as it is 
 residue bench now runs 13 inputs, each through a first transfer (A to B, vcm) and two later ones (B to
 A and A to B, with refp or refn where the residue needs them). With vth at 0.903 V it gave 2.71 mV at
 vcm for the first transfer and 2.75 and 2.73 mV for the later ones, with departures of 0.17, 0.14 and
-0.15 mV (tt, schematic), so vth is now 0.902 V. Note that the bench reads each residue just before
+0.15 mV (tt, schematic), so vth is now 0.902 V. The offsets are then -0.45, -0.41 and -0.42 mV at
+tt and -0.63, -0.33 and -0.34 mV at ss_cold, with departures up to 0.18 and 0.05 mV (residue bench,
+schematic; the tt run still had the first preset RC of 150 kOhm). Note that the bench reads each residue just before
 the load pair's top plate opens. Read at the end of the clock, after the bit comparators' strobe has
 kicked vout by about 8 mV, a later transfer seems 3 to 5 mV off, because the floating summing node
 keeps its charge but not its voltage.

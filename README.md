@@ -37,7 +37,7 @@ command, on the bench named.
 |---|---|---|---|---|
 | Staircase at typical, worst of 8 codes after gain and offset | at most 1.5 LSB | 0 LSB nominal, 0.73 LSB worst of 3 mismatch samples | `staircase` | tt |
 | Staircase at every corner | at most 3 LSB | 0 LSB at every corner (codes 1 to 3 LSB above ideal, exactly 128 apart) | `staircase` | tt, ss_cold, ff_hot |
-| Residue linearity over a 1.0 V span | at most 0.5 mV, extracted | 0.18 mV on the schematic at tt, first and later transfers; the extracted row waits on the layout | `residue` | all three |
+| Residue linearity over a 1.0 V span | at most 0.5 mV, extracted | 0.18 mV (tt), 0.05 mV (ss_cold) on the schematic, first and later transfers; ff_hot not rerun; the extracted row waits on the layout | `residue` | all three |
 | Comparator input noise to 100 MHz, an estimate from .noise | at most 150 uV rms | 108 (tt), 100 (ss_cold), 128 (ff_hot) uV rms | `comparator_noise` | all three |
 | Code change with 20 mVpp, 1 MHz on avdd, 8 phases | at most 1 LSB rms | 0 (tt), 0.71 (ss_cold, ff_hot) LSB rms | `supply_ripple` | all three |
 | Mean analog supply current | at most 90 uA (stretch 60 uA) | 59.2 uA | `supply_current` | tt |
@@ -48,7 +48,7 @@ command, on the bench named.
 | Strobe after the load pair's top plate opens (own row) | at least 0 ns | 0.26 ns (tt), 0.38 ns (ss_cold) | `staircase` | all three |
 | Lowest summing node of either pair during a preset (own row) | at least 0.1 V | 0.41 V (tt), 0.40 V (ss_cold) | `staircase` | all three |
 | Comparator delay, coarse and fine crossing (own rows) | at most 10 ns and 50 ns | 7.6 and 12.9 ns (tt) | `staircase` | all three |
-| Residue offset at vcm of later transfers (own row) | within 5 mV of zero | -0.42 mV (tt) | `residue` | all three |
+| Residue offset at vcm of later transfers (own row) | within 5 mV of zero | -0.42 mV (tt), -0.34 mV (ss_cold); ff_hot not rerun | `residue` | all three |
 | Over-range codes at 0.390, 0.400, 1.400, 1.410 V (own rows) | monotonic, 0 and 1023, no stall | met at every corner | `overrange` | all three |
 
 The residue's departure from its best-fit line, and one transfer of a conversion, both from the same
