@@ -36,11 +36,11 @@ command, on the bench named.
 | Row | Limit | Result | Bench | Corners |
 |---|---|---|---|---|
 | Staircase at typical, worst of 8 codes after gain and offset | at most 1.5 LSB | 0 LSB nominal, 0.73 LSB worst of 3 mismatch samples | `staircase` | tt |
-| Staircase at every corner | at most 3 LSB | 0 LSB at every corner (codes 1 to 3 LSB above ideal, exactly 128 apart) | `staircase` | tt, ss_cold, ff_hot |
+| Staircase at every corner | at most 3 LSB | 0 LSB at tt (inputs 7.3 mV off the dyadic points, codes about 3 LSB above ideal, exactly 128 apart); ss_cold and ff_hot codes equal tt or 1 lower where read | `staircase` | tt, ss_cold, ff_hot |
 | Residue linearity over a 1.0 V span | at most 0.5 mV, extracted | 0.18 mV (tt), 0.05 mV (ss_cold) on the schematic, first and later transfers; ff_hot not rerun; the extracted row waits on the layout | `residue` | all three |
 | Comparator input noise to 100 MHz, an estimate from .noise | at most 150 uV rms | 108 (tt), 100 (ss_cold), 128 (ff_hot) uV rms | `comparator_noise` | all three |
 | Code change with 20 mVpp, 1 MHz on avdd, 8 phases | at most 1 LSB rms | 0 (tt), 0.71 (ss_cold, ff_hot) LSB rms | `supply_ripple` | all three |
-| Mean analog supply current | at most 90 uA (stretch 60 uA) | 59.2 uA | `supply_current` | tt |
+| Mean analog supply current | at most 90 uA (stretch 60 uA) | 60.6 uA, over the stretch bound by 0.6 uA | `supply_current` | tt |
 | Model SNDR, model agreement | at least 52 dB, at most 1 LSB | not built | | |
 | Controller bench, reset test, routing and slack | | not built | | |
 | Margin from S to the next edge (own row) | at least 100 ns | 431.5 ns (tt), 305.1 ns (ss_cold, preset RC before its last change) | `staircase` | all three |
