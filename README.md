@@ -36,18 +36,18 @@ command, on the bench named.
 | Row | Limit | Result | Bench | Corners |
 |---|---|---|---|---|
 | Staircase at typical, worst of 8 codes after gain and offset | at most 1.5 LSB | 0 LSB nominal, 0.73 LSB worst of 3 mismatch samples | `staircase` | tt |
-| Staircase at every corner | at most 3 LSB | 0 LSB at tt (inputs 7.3 mV off the dyadic points, codes about 3 LSB above ideal, exactly 128 apart); ss_cold and ff_hot codes equal tt or 1 lower where read | `staircase` | tt, ss_cold, ff_hot |
+| Staircase at every corner | at most 3 LSB | 0 LSB at tt (inputs 7.3 mV off the dyadic points, codes about 3 LSB above ideal, exactly 128 apart); 0 LSB at ss_cold (codes equal to tt); ff_hot read 1 lower in 6 of 8 codes, run not finished | `staircase` | tt, ss_cold, ff_hot |
 | Residue linearity over a 1.0 V span | at most 0.5 mV, extracted | 0.18 mV (tt), 0.05 mV (ss_cold) on the schematic, first and later transfers; ff_hot not rerun; the extracted row waits on the layout | `residue` | all three |
 | Comparator input noise to 100 MHz, an estimate from .noise | at most 150 uV rms | 108 (tt), 100 (ss_cold), 128 (ff_hot) uV rms | `comparator_noise` | all three |
 | Code change with 20 mVpp, 1 MHz on avdd, 8 phases | at most 1 LSB rms | 0 (tt), 0.71 (ss_cold, ff_hot) LSB rms | `supply_ripple` | all three |
 | Mean analog supply current | at most 90 uA (stretch 60 uA) | 60.6 uA, over the stretch bound by 0.6 uA | `supply_current` | tt |
 | Model SNDR, model agreement | at least 52 dB, at most 1 LSB | not built | | |
 | Controller bench, reset test, routing and slack | | not built | | |
-| Margin from S to the next edge (own row) | at least 100 ns | 431.5 ns (tt), 305.1 ns (ss_cold, preset RC before its last change) | `staircase` | all three |
+| Margin from S to the next edge (own row) | at least 100 ns | 431.5 ns (tt), 300.8 ns (ss_cold) | `staircase` | all three |
 | Preset start after the C2 reference switch closes (own row) | at least 0 ns | 0.69 ns (tt), 1.07 ns (ss_cold) | `staircase` | all three |
 | Strobe after the load pair's top plate opens (own row) | at least 0 ns | 0.26 ns (tt), 0.38 ns (ss_cold) | `staircase` | all three |
 | Lowest summing node of either pair during a preset (own row) | at least 0.1 V | 0.41 V (tt), 0.40 V (ss_cold) | `staircase` | all three |
-| Comparator delay, coarse and fine crossing (own rows) | at most 10 ns and 50 ns | 7.6 and 12.9 ns (tt) | `staircase` | all three |
+| Comparator delay, coarse and fine crossing (own rows) | at most 10 ns and 50 ns | 7.6 and 12.9 ns (tt), 7.8 and 12.8 ns (ss_cold) | `staircase` | all three |
 | Residue offset at vcm of later transfers (own row) | within 5 mV of zero | -0.42 mV (tt), -0.34 mV (ss_cold); ff_hot not rerun | `residue` | all three |
 | Over-range codes at 0.390, 0.400, 1.400, 1.410 V (own rows) | monotonic, 0 and 1023, no stall | met at every corner | `overrange` | all three |
 
