@@ -41,14 +41,15 @@ schematic.
 | Residue linearity over a 1.0 V span | at most 0.5 mV, extracted | 0.42 (tt), 0.40 (ss_cold), 0.38 (ff_hot) mV on the extracted core | `residue` | all three |
 | Comparator input noise to 100 MHz, an estimate from .noise, driven through the summing node's capacitors and select switch | at most 150 uV rms | 209 (tt), 343 (ss_cold), 147 (ff_hot) uV rms, missed | `comparator_noise` | all three |
 | Code change with 20 mVpp, 1 MHz on avdd, 8 phases | at most 1 LSB rms | 0 (tt), 0.71 (ss_cold, ff_hot) LSB rms | `supply_ripple` | all three |
-| Mean analog supply current | at most 90 uA (stretch 60 uA) | 59.2 uA | `supply_current` | tt |
+| Mean analog supply current | at most 90 uA (stretch 60 uA) | 60.6 uA, over the stretch bound by 0.6 uA | `supply_current` | tt |
 | Model SNDR, model agreement | at least 52 dB, at most 1 LSB | not built | | |
 | Controller bench, reset test, routing and slack | | not built | | |
-| Margin from S to the next edge (own row) | at least 100 ns | 328 ns worst | `transfer_timing` | ss_cold |
-| Preset start after the C2 reference switch closes (own row) | at least 0 ns | 0.33 ns worst | `transfer_timing` | ff_hot |
-| Strobe after the load pair's top plate opens (own row) | at least 0 ns | 0.20 ns worst | `transfer_timing` | ff_hot |
-| Lowest summing node during a preset (own row) | at least 0.1 V | 0.18 V | `transfer_timing` | ss_cold |
-| Comparator delay, coarse and fine crossing (own rows) | at most 10 ns and 50 ns | 7.8 ns and 13.4 ns worst | `transfer_timing` | all three |
+| Margin from S to the next edge (own row) | at least 100 ns | 431.5 ns (tt), 300.8 ns (ss_cold) | `staircase` | all three |
+| Preset start after the C2 reference switch closes (own row) | at least 0 ns | 0.69 ns (tt), 1.07 ns (ss_cold) | `staircase` | all three |
+| Strobe after the load pair's top plate opens (own row) | at least 0 ns | 0.26 ns (tt), 0.38 ns (ss_cold) | `staircase` | all three |
+| Lowest summing node of either pair during a preset (own row) | at least 0.1 V | 0.41 V (tt), 0.40 V (ss_cold) | `staircase` | all three |
+| Comparator delay, coarse and fine crossing (own rows) | at most 10 ns and 50 ns | 7.6 and 12.9 ns (tt), 7.8 and 12.8 ns (ss_cold) | `staircase` | all three |
+| Residue offset at vcm of later transfers (own row) | within 5 mV of zero | -0.42 mV (tt), -0.34 mV (ss_cold); ff_hot not rerun | `residue` | all three |
 | Over-range codes at 0.390, 0.400, 1.400, 1.410 V (own rows) | monotonic, 0 and 1023, no stall | met at every corner | `overrange` | all three |
 | Coarse ramp ceiling on the stage's load (own row) | at least 1.45 V | 1.62 V worst | `block_ramps` | ss_cold |
 | Coarse ramp from e1 to 1.45 V (own row) | at most 150 ns | 154 (tt), 181 (ss_cold), 133 (ff_hot) ns, missed | `block_ramps` | all three |
@@ -94,9 +95,9 @@ verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with d_co
 | `make check` | builds, runs the tests of the measurement scripts, then `signoff run` on every configuration in `signoff/` |
 | `make crossed` | runs the block benches at eight crossed corners (`corners/crossed.toml`, outside CI) and writes the record in `doc/crossed_corners.rst` |
 
-One conversion takes about 150 to 250 s of CPU at tt (the `transfer_timing` bench, two conversions in
-312 to 510 s while the sign-off run kept eight cores busy). A whole sign-off run takes 39 to 43 minutes
-on 8 cores (280 to 290 CPU minutes), over the 30 minutes we aim at.
+One conversion takes about 220 to 250 s of CPU at tt under Gear trtol 0.5 (8 staircase conversions in
+2009 s while other work shared the machine). A whole sign-off run is estimated at 300 to 420 CPU
+minutes on the schematic, over the 200 we aim at; the design notes (Simulation) give the profile.
 
 ## Ports
 
@@ -105,7 +106,7 @@ on 8 cores (280 to 290 CPU minutes), over the 30 minutes we aim at.
 | avdd, avss | supply | 1.62 to 1.98 V |
 | vin | input | 0.4 to 1.4 V, driven through 1 kOhm by the benches |
 | vrefp, vcm, vrefn | input | 1.4 V, 0.9 V, 0.4 V, through 100 Ohm |
-| vth | input | 0.903 V, the crossing threshold, through 100 Ohm |
+| vth | input | 0.902 V, the crossing threshold, through 100 Ohm |
 | vrp, vrn | input | 1.025 V, 0.775 V, through 10 kOhm |
 | ibias | input | 2 uA into the pin |
 | clk, rst_n | input | 1.2 MHz, 50 % duty, active-low reset, through 50 Ohm with 1 ns edges |
