@@ -14,13 +14,15 @@ rgtop_b gtop_b_s gtop_b 50
 vcmp cmp_s 0 0
 rcmp cmp_s cmp 1k
 
-xlogic cmp swap_a swap_b gtop_a gtop_b 0 0 preset e1 e2 top_a top_b ptr_a strobe status avdd 0 cbsc_logic
+xlogic cmp swap_a swap_b gtop_a gtop_b 0 0 0 0 preset e1 e2 top_a top_b ptr_a strobe status avdd 0 cbsc_logic
 
 * copy of the driver's preset path: input inverter, output inverter and the preset switch's gate
 xipren preset_n preset 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xiprep preset_n preset avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xopren gpreset preset_n 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoprep gpreset preset_n avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoprep gpreset_r preset_n avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrpre gpreset_r gpreset 0 sky130_fd_pr__res_high_po w=0.35 l=54
+xcpre gpreset 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xpre 0 gpreset 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .csparam vdd={vdd}

@@ -27,7 +27,7 @@ xbias ibias ibc ibf ibcmp avdd 0 bias_mirror
 rbc ibc avdd 100k
 rbf ibf 0 100k
 xcmp xc vth cmp ibcmp avdd 0 tdc_comparator
-xlogic cmp swap_a 0 gtop_a avdd 0 0 preset e1 e2 top_a top_b ptr_a strobe status avdd 0 cbsc_logic
+xlogic cmp swap_a 0 gtop_a avdd avdd 0 0 0 preset e1 e2 top_a top_b ptr_a strobe status avdd 0 cbsc_logic
 vswap swap_s 0 pwl(0 0 10n 0 11n {vdd})
 rswap swap_s swap_a 50
 

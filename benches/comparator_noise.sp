@@ -7,7 +7,7 @@ iibias 0 ibias 2u
 xbias ibias ibc ibf ibcmp avdd 0 bias_mirror
 rbc ibc avdd 100k
 rbf ibf 0 100k
-vth_src vth_s 0 0.903
+vth_src vth_s 0 0.902
 rth vth_s vth 100
 vcm_src vcm_s 0 0.9
 rcm vcm_s vcm 100
@@ -50,7 +50,7 @@ cw_cmp_in cmp_in 0 10f
 
 * comparator and the logic that reads it, held in the tracking phase
 xcmp cmp_in vth cmp ibcmp avdd 0 tdc_comparator
-xlogic cmp 0 0 avdd avdd avdd 0 preset e1 e2 top_a top_b ptr_a strobe status avdd 0 cbsc_logic
+xlogic cmp 0 0 avdd avdd avdd 0 avdd 0 preset e1 e2 top_a top_b ptr_a strobe status avdd 0 cbsc_logic
 
 * The output is the second stage's differential output (stage2_p, stage2_m), the last node that stays
 * linear at the balance point. It counts the second stage's own noise above the preamp's pole, so the
