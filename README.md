@@ -39,7 +39,7 @@ schematic.
 | Staircase at typical, worst of 8 codes after gain and offset | at most 1.5 LSB | 0 LSB nominal, 0.73 LSB worst of 3 mismatch samples | `staircase` | tt |
 | Staircase at every corner | at most 3 LSB | 0 LSB at every corner (codes 1 to 3 LSB above ideal, exactly 128 apart) | `staircase` | tt, ss_cold, ff_hot |
 | Residue linearity over a 1.0 V span | at most 0.5 mV, extracted | 0.42 (tt), 0.40 (ss_cold), 0.38 (ff_hot) mV on the extracted core | `residue` | all three |
-| Comparator input noise to 100 MHz, an estimate from .noise, driven through the summing node's capacitors and select switch | at most 150 uV rms | 209 (tt), 343 (ss_cold), 147 (ff_hot) uV rms, missed | `comparator_noise` | all three |
+| Comparator input noise to 100 MHz, an estimate from .noise, driven through the summing node's capacitors and select switch | at most 150 uV rms | 161 (tt), 174 (ss_cold), 169 (ff_hot) uV rms, missed | `comparator_noise` | all three |
 | Code change with 20 mVpp, 1 MHz on avdd, 8 phases | at most 1 LSB rms | 0 (tt), 0.71 (ss_cold, ff_hot) LSB rms | `supply_ripple` | all three |
 | Mean analog supply current | at most 90 uA (stretch 60 uA) | 59.2 uA | `supply_current` | tt |
 | Model SNDR, model agreement | at least 52 dB, at most 1 LSB | not built | | |
@@ -53,8 +53,8 @@ schematic.
 | Coarse ramp ceiling on the stage's load (own row) | at least 1.45 V | 1.62 V worst | `block_ramps` | ss_cold |
 | Coarse ramp from e1 to 1.45 V (own row) | at most 150 ns | 154 (tt), 181 (ss_cold), 133 (ff_hot) ns, missed | `block_ramps` | all three |
 | Fine ramp current spread over 0.4 to 1.4 V (own row) | at most 3 % | 2.8 % worst | `block_ramps` | ss_cold |
-| Comparator delay through pair A's capacitors, coarse and fine slope (own rows) | at most 10 ns and 50 ns | 8.1 ns and 13.4 ns worst | `block_tdc_delay` | all three |
-| Threshold comparator offset, 30 mismatch samples (own row) | at most 3 mV | 4.4 mV worst, sigma 1.8 mV, missed | `block_tdc_offset` | tt |
+| Comparator delay through pair A's capacitors, coarse and fine slope (own rows) | at most 10 ns and 50 ns | 6.2 ns and 12.5 ns worst | `block_tdc_delay` | all three |
+| Threshold comparator offset, 30 mismatch samples (own row) | at most 3 mV | 4.4 mV worst, sigma 1.6 mV, missed | `block_tdc_offset` | tt |
 | Bit comparator offset, 30 mismatch samples (own row) | at most 40 mV | 30.6 mV worst, sigma 10 mV | `block_bit_comparator` | tt |
 | Preset one-shot width (own rows) | 20 to 80 ns | 37.1 to 52.2 ns | `block_preset` | all three |
 
