@@ -78,32 +78,33 @@ copy of the mirror device with a 2 uA pull-down now trips at the balance point.
 **Slow recovery.** A cross-coupled second stage took 3 ns to recover, its nodes swinging to the rails.
 Long diode loads replaced it.
 
-**Miller peaking at the floating input.** Driven through the summing node's capacitors and the
-select switch, the comparator read 209 uV (tt), 343 uV (ss_cold) and 147 uV (ff_hot)
-(``comparator_noise``, schematic). A per-device split of the .noise run at tt put 206 uV of the 209 uV
-between 30 and 100 MHz, with the input pair (111 and 89 uV) and the select switch (86 and 62 uV for
-its two halves) on top. The gain from the reference to the comparator input peaked at 1.9 near
-56 MHz. The cause was the cross-coupled half of the first-stage load: its positive feedback raised the
-gain at the drains, so xm1's gate-drain capacitance came back to the input through a lagging gain,
-and the input of a pair driven from one side looked inductive into the capacitive source. Removing
-the cross-coupled pair alone took tt to 155 uV, and a noiseless cascode gate at 1.0 V did much
-less. The first stage now has plain diode loads (w=10, l=2) and a regular-Vt input pair of the same
-area, which reads 161 uV (tt), 174 uV (ss_cold) and 169 uV (ff_hot), with the peak at 0.5 to 0.6.
-The row is still missed. At ss_cold the select switch alone gives 83 uV, about the kT/C of its loop,
-because its resistance puts the loop's corner well below 100 MHz. Widening the switch copy in an
-exploratory run (not committed) gave 144 uV at ss_cold at twice the width and 133 uV at three times,
-so the remaining step is a wider select switch in the core and its layout, weighed against the
-charge it injects at the hand-over.
+**Miller peaking at the floating input.** Driven through the summing node's capacitors and the select
+switch, the comparator read 209 uV (tt), 343 uV (ss_cold) and 147 uV (ff_hot) (``comparator_noise``,
+schematic). A per-device split of the .noise run at tt put 206 uV of the 209 uV between 30 and 100 MHz,
+with the input pair (111 and 89 uV) and the select switch (86 and 62 uV for its two halves) on top. The
+gain from the reference to the comparator input peaked at 1.9 near 56 MHz. The cause was the
+cross-coupled half of the first-stage load: its positive feedback raised the gain at the drains, so
+xm1's gate-drain capacitance came back to the input through a lagging gain, and the input of a pair
+driven from one side looked inductive into the capacitive source. Removing the cross-coupled pair alone
+took tt to 155 uV, while an ideal 1.0 V on the gates of an added cascode did much less. The first stage
+now has plain diode loads (w=10, l=2) and a regular-Vt input pair of the same area, which reads 161 uV
+(tt), 174 uV (ss_cold) and 169 uV (ff_hot), with the peak at 0.5 to 0.6. The row is still missed. At
+ss_cold the PMOS half of the select switch alone gives 83 uV, about the kT/C of its loop, because its
+resistance puts the loop's corner well below 100 MHz. Widening the switch copy in an exploratory run
+(not committed, with the loads changed as above on the old low-Vt pair) gave 144 uV at ss_cold at twice
+the width and 132 uV at three times, so the remaining step is a wider select switch in the core and its
+layout, weighed against the charge it injects at the hand-over.
 
 **Offset and speed.** The offset row is still missed at 4.4 mV (sample 16 of 30, sigma 1.6 mV,
 ``block_tdc_offset``, schematic). With the cross-coupled pair gone the first stage gains only about 4,
 so the later stages count for more. A sensitivity run (a 5 mV source in each gate, times the kit's
-sigma for that device) gives 0.94 mV each for xm7 and xm8, 0.56 for xm3 and xm4, 0.55 for xm13 and
-xm14 and 0.52 for xm1 and xm2. A version that cascoded the input pair, biased the cascodes from a
-diode on the tail node and enlarged xm3, xm4, xm7 to xm15 met the row (2.8 mV worst, sigma 0.94 mV)
-but slowed the comparator to 18 ns coarse and up to 58 ns fine (``block_tdc_delay``), so it was
-not kept. The third stage runs at 2 uA, and every square micron on its nodes shows in the delay, so
-the offset fix needs more gain ahead of it rather than larger devices in it.
+sigma for that device) gives 0.94 mV each for xm7 and xm8, 0.56 for xm3 and xm4, 0.49 and 0.55 for xm13
+and xm14 and 0.52 for xm1 and xm2. A version that cascoded the input pair, biased the cascodes from a
+diode on the tail node and enlarged xm3, xm4, xm7 to xm15 met the row (2.8 mV worst, sigma 0.94 mV) but
+slowed the comparator to 18 ns coarse and up to 58 ns fine (``block_tdc_delay``), so it was not kept.
+The second and third stages run at 3 and 2 uA a side, and larger gates on their nodes set the delay:
+restoring xm11 to xm15 alone brought the coarse delay back to 8.0 ns at tt. The offset fix therefore
+needs more gain ahead of those stages rather than larger devices in them.
 
 **Bit comparator kickback.** A fast tail kicked about 3 fC into the 10 kOhm reference and decided
 wrongly by tens of mV; a weak tail fixed it. An SR latch whose NAND gates loaded the latch nodes
