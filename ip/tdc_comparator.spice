@@ -10,12 +10,12 @@ xmb4 tail2 pbias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 m=6 mult=6 a
 xmb5 tail3 ib avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4 uA
 
 * band-limiting preamp
-xm1 stage1_p inp tail1 avss sky130_fd_pr__nfet_01v8_lvt w=140 l=0.3 nf=1 ad=40.6 as=40.6 pd=280.6 ps=280.6  $ 42 um2, weak inversion, gm 420 uS at 85 C
-xm2 stage1_m inm tail1 avss sky130_fd_pr__nfet_01v8_lvt w=140 l=0.3 nf=1 ad=40.6 as=40.6 pd=280.6 ps=280.6  $ matched to xm1
-xm3 stage1_p stage1_p avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ strong inversion, low noise
-xm4 stage1_m stage1_m avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xm5 stage1_p stage1_m avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 0.6 of the diode, gain 14, no hysteresis
-xm6 stage1_m stage1_p avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm1 stage1_p inp tail1 avss sky130_fd_pr__nfet_01v8 w=140 l=0.3 nf=1 ad=40.6 as=40.6 pd=280.6 ps=280.6  $ 42 um2, weak inversion, regular Vt for 0.52 mV sigma
+xm2 stage1_m inm tail1 avss sky130_fd_pr__nfet_01v8 w=140 l=0.3 nf=1 ad=40.6 as=40.6 pd=280.6 ps=280.6  $ matched to xm1
+* Plain diode loads, without the cross-coupled pair: its gain put a lagging Miller term on xm1's Cgd,
+* which peaked the floating summing node near 50 MHz.
+xm3 stage1_p stage1_p avdd avdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 20 um2, gain 4, stage1 0.67 V at ss_cold
+xm4 stage1_m stage1_m avdd avdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ matched to xm3
 
 * second stage
 xm7 stage2_p stage1_p tail2 tail2 sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 3 uA, weak inversion
