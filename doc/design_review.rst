@@ -18,8 +18,9 @@ Severity is *blocks* (the converter does not work), *margin* (a limit is at risk
        was reclosed, its C2 was still on vout and its summing node fell to about -0.5 V.
      - blocks
      - The one-shot starts from ``swap_a`` or ``swap_b``, which the switch drivers raise only once the
-       new pair's C2 sits on its reference. S sets a latch that holds the load pair's top plate open
-       until that pair's next load phase. The comparator input moves to the new pair at S.
+       new pair's C2 sits on its reference. The load pair's top-plate gate is a plain gate of the load
+       phase, the transfer's late part and S, so nothing opens or recloses it in a preset. The
+       comparator input moves to the load pair at S.
      - staircase timing rows ``preset_after_swap`` and ``summing_node_low``; staircase rows
    * - The fine overshoot left every residue about 22 mV low, so the residue loop ran away at the range
        ends, and a below-ground target or a missing coarse crossing stalled the transfer.
@@ -73,3 +74,57 @@ Severity is *blocks* (the converter does not work), *margin* (a limit is at risk
      - Not built yet. Both model benches must take one parameter set, including the stage gain and
        offset measured on the extracted stage at the corner, with the mismatch seeds applied on top.
      - ``model_sndr`` and ``model_agreement`` (pending)
+
+Review of the first transistor build
+------------------------------------
+
+The first build was read netlist by netlist, and each case below was run on the stage alone or worked
+through an ideal model of the converter. None broke a row at the time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 40 22
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason there is none
+     - Covered by
+   * - Later transfers carried about +6 mV of residue offset and the first under 1 mV, because the
+       comparator input (about 0.5 pF with its Miller gain) brought the old pair's voltage to the new
+       pair's floating summing node.
+     - margin
+     - The comparator joins the load pair right after S while that pair's top plate is still on vcm,
+       and the top plate opens about 35 ns later (tt), so every transfer samples the comparator's
+       charge as tracking does. vth is 0.902 V, centred on first and later transfers together.
+     - ``residue`` runs a first transfer and a later one in each direction; own row
+       ``residue_later_offset`` (within 5 mV) at every corner
+   * - The new load pair's summing node fell to 0.02 to 0.15 V in every preset, because the preset
+       and the closing of that pair's top plate started on the same edge.
+     - margin
+     - The preset also waits for the new load pair's top-plate gate, and its gate rises through about
+       10 ns of RC in the drivers, so the top switch holds the node while vout falls.
+     - ``summing_node_low`` on both pairs' summing nodes, from the staircase at every corner
+   * - The staircase inputs were dyadic, so later transfers saw only vcm.
+     - minor
+     - The eight inputs sit 7.3 mV above the dyadic points, 125 mV apart (0.4698 to 1.3448 V).
+     - ``staircase`` rows as before
+   * - The noise budget left out the feedback factor of the summing node.
+     - minor
+     - Not built yet. The model will refer comparator noise, offset and overshoot to the input through
+       1/beta at each transfer, with beta from a block run.
+     - ``model_sndr`` (pending)
+   * - One conversion cost 160 s of CPU and a sign-off 285 to 359 CPU minutes, and a top-plate latch
+       flipped in one 0.58 ns step under Gear trtol 1 with KLU (962 against 896).
+     - blocks CI on two cores
+     - The top-plate latches are plain gates with no state, and the S and crossing latch nodes carry 50
+       to 100 fF of MIM. One conversion of 1.3375 V reads the same code under Gear trtol 0.5 and under
+       Gear trtol 1 with KLU at tt, ss_cold and ff_hot. The cost was not cut: this build takes about
+       240 s of CPU a conversion, and the sign-off is over its 200 CPU minutes (design notes, Simulation).
+     - one conversion under two step settings (design notes); the CPU of the sign-off run (pending)
+   * - The comparator noise bench drove the comparator from an ideal source and loaded it with an ideal
+       10 fF.
+     - margin
+     - The bench drives the comparator through the pair's own MIM capacitors and the core's select
+       switch, and loads it with ``cbsc_logic``.
+     - ``comparator_noise``
+
