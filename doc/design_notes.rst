@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while building the converter, with its cause and the fix. Figures name the
-run that showed them; all are from the schematic.
+bench and corner that showed them, and whether the core was the schematic or its extraction; the other
+blocks are schematics.
 
 Simulation
 ----------
@@ -304,5 +305,7 @@ Crossed corners
 (slow transistors with low R and C at 0 C and 1.62 V, fast transistors at 1.62 V and 85 C and at 1.98 V
 and 0 C, sf and fs at 1.62 V and at 0 C and 85 C, fast transistors with high R and C) and writes the
 record *Crossed corners* beside these notes. The coarse turn-on failure above was found there. On the
-last run the coarse rise time (133 to 178 ns) and the comparator noise (140 to 303 uV) miss their
-rows as they do at the specification's corners, and every other row is met.
+last run, with the comparator's plain diode loads, the coarse rise time (129 to 171 ns, worst at
+sf_cold) and the comparator noise (137 to 197 uV, worst at sf_hot) miss their rows as they do at the
+specification's corners, and every other row is met. That run took 592 s of CPU (6.5 minutes on two
+workers).
