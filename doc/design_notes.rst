@@ -82,6 +82,12 @@ processes from reset, three at a time, because the controller's co-simulation do
 pays about 3 s of netlist parsing and one idle clock, so merging them would save under 10 % and change
 what the row measures.
 
+**The sign-off's CPU.** The clean-clone run of ``.ci/run`` with the extracted core in every converter
+bench took 33,977 s of user CPU (569 minutes) and 77 minutes on 8 cores. Each of the six staircase runs
+(three corners and three mismatch samples) took about 45 CPU minutes, and they set the wall time.
+That is far over the 200 CPU minutes we aim at, and the cut is still to be made in the logic's and
+drivers' device count and switching events.
+
 Stage
 -----
 
@@ -263,7 +269,9 @@ spread comes from the core's switches and is open.
 e1 to 1.45 V on the stage's load (``block_ramps``, schematic), against the 150 ns we had planned. Its
 current is 11.8, 11.1 and 12.6 uA at vout = 0.9 V, and the vout load is about 1.38 pF at ss_cold. The
 edge-to-S margin that this budget protects still holds with over 300 ns in the converter runs, so
-the current was left as it is and the row stays open.
+the current was left as it is and the row stays open. With the extracted core on vout the rise takes
+175 ns (tt), 204 ns (ss_cold) and 149 ns (ff_hot), and the staircase still leaves 365 ns from S to the
+next edge at ss_cold.
 
 **Comparator noise from a capacitive source.** Driven through the summing node's capacitors instead
 of an ideal source, the comparator's input met a resonance near 45 MHz, where the gain from the

@@ -30,34 +30,43 @@ next conversion.
 
 ## Results
 
-Every figure comes from an ngspice run through the sign-off command, on the bench named. The residue
-row is from the extracted core; the other figures are from runs made before the core was drawn, on the
-schematic.
+Every figure comes from the clean-clone run of `.ci/run` that went with this version (`signoff run
+signoff/cbsc_adc.toml`, on the bench named). The converter and block benches simulate the extracted
+core (capacitance only) with every other block as its schematic; signoff's status column calls such a
+run schematic, because not every block is drawn. Rows marked missed are in `signoff/pending`.
 
 | Row | Limit | Result | Bench | Corners |
 |---|---|---|---|---|
-| Staircase at typical, worst of 8 codes after gain and offset | at most 1.5 LSB | 0 LSB nominal, 0.73 LSB worst of 3 mismatch samples | `staircase` | tt |
-| Staircase at every corner | at most 3 LSB | 0 LSB at every corner (codes 1 to 3 LSB above ideal, exactly 128 apart) | `staircase` | tt, ss_cold, ff_hot |
-| Residue linearity over a 1.0 V span | at most 0.5 mV, extracted | 0.42 (tt), 0.40 (ss_cold), 0.38 (ff_hot) mV on the extracted core | `residue` | all three |
+| Staircase at typical, worst of 8 codes after gain and offset | at most 1.5 LSB | 0 LSB nominal, 0.68 LSB worst of 3 mismatch samples | `staircase` | tt |
+| Staircase at every corner | at most 3 LSB | 0 (tt), 0 (ss_cold), 0.58 (ff_hot) LSB; inputs 0.4698 to 1.3448 V, codes 70 to 966 at tt | `staircase` | all three |
+| Residue linearity over a 1.0 V span, first and later transfers | at most 0.5 mV, extracted core | 0.40 (tt), 0.30 (ss_cold), 0.43 (ff_hot) mV | `residue` | all three |
 | Comparator input noise to 100 MHz, an estimate from .noise, driven through the summing node's capacitors and select switch | at most 150 uV rms | 161 (tt), 174 (ss_cold), 169 (ff_hot) uV rms, missed | `comparator_noise` | all three |
-| Code change with 20 mVpp, 1 MHz on avdd, 8 phases | at most 1 LSB rms | 0 (tt), 0.71 (ss_cold, ff_hot) LSB rms | `supply_ripple` | all three |
-| Mean analog supply current | at most 90 uA (stretch 60 uA) | 60.6 uA, over the stretch bound by 0.6 uA | `supply_current` | tt |
+| Code change with 20 mVpp, 1 MHz on avdd, 8 phases | at most 1 LSB rms | 0 (tt), 0.35 (ss_cold), 0 (ff_hot) LSB rms | `supply_ripple` | all three |
+| Mean analog supply current | at most 90 uA (stretch 60 uA) | 60.6 uA, over the stretch bound | `supply_current` | tt |
 | Model SNDR, model agreement | at least 52 dB, at most 1 LSB | not built | | |
 | Controller bench, reset test, routing and slack | | not built | | |
-| Margin from S to the next edge (own row) | at least 100 ns | 431.5 ns (tt), 300.8 ns (ss_cold) | `staircase` | all three |
-| Preset start after the C2 reference switch closes (own row) | at least 0 ns | 0.69 ns (tt), 1.07 ns (ss_cold) | `staircase` | all three |
-| Strobe after the load pair's top plate opens (own row) | at least 0 ns | 0.26 ns (tt), 0.38 ns (ss_cold) | `staircase` | all three |
-| Lowest summing node of either pair during a preset (own row) | at least 0.1 V | 0.41 V (tt), 0.40 V (ss_cold) | `staircase` | all three |
-| Comparator delay, coarse and fine crossing (own rows) | at most 10 ns and 50 ns | 7.6 and 12.9 ns (tt), 7.8 and 12.8 ns (ss_cold) | `staircase` | all three |
-| Residue offset at vcm of later transfers (own row) | within 5 mV of zero | -0.42 mV (tt), -0.34 mV (ss_cold); ff_hot not rerun | `residue` | all three |
+| Later conversions at a different input (own row) | at most 3 LSB | 0.33 LSB worst | `staircase` | all three |
+| Margin from S to the next edge (own row) | at least 100 ns | 441 (tt), 365 (ss_cold), 479 (ff_hot) ns | `staircase` | all three |
+| Preset start after the C2 reference switch closes (own row) | at least 0 ns | 0.52 ns worst | `staircase` | ff_hot |
+| Strobe after the load pair's top plate opens (own row) | at least 0 ns | 0.20 ns worst | `staircase` | ff_hot |
+| Lowest summing node of either pair during a preset (own row) | at least 0.1 V | 0.38 V worst | `staircase` | ss_cold |
+| Comparator delay in the converter, coarse and fine crossing (own rows) | at most 10 ns and 50 ns | 6.6 and 12.8 ns worst | `staircase` | all three |
+| Residue offset at vcm of later transfers (own row) | within 5 mV of zero | -0.90 (tt), -0.20 (ss_cold), -2.31 (ff_hot) mV | `residue` | all three |
 | Over-range codes at 0.390, 0.400, 1.400, 1.410 V (own rows) | monotonic, 0 and 1023, no stall | met at every corner | `overrange` | all three |
+| C2/C1 of the worse pair, 30 mismatch samples (own row) | within 0.4 % of 1 | 0.24 % worst | `core_ratio` | tt |
 | Coarse ramp ceiling on the stage's load (own row) | at least 1.45 V | 1.62 V worst | `block_ramps` | ss_cold |
-| Coarse ramp from e1 to 1.45 V (own row) | at most 150 ns | 154 (tt), 181 (ss_cold), 133 (ff_hot) ns, missed | `block_ramps` | all three |
+| Coarse ramp turn-on after e1 (own row) | at most 10 ns | 1.7 ns worst | `block_ramps` | all three |
+| Coarse ramp from e1 to 1.45 V (own row) | at most 150 ns | 175 (tt), 204 (ss_cold), 149 (ff_hot) ns, missed | `block_ramps` | all three |
 | Fine ramp current spread over 0.4 to 1.4 V (own row) | at most 3 % | 2.8 % worst | `block_ramps` | ss_cold |
 | Comparator delay through pair A's capacitors, coarse and fine slope (own rows) | at most 10 ns and 50 ns | 6.2 ns and 12.5 ns worst | `block_tdc_delay` | all three |
-| Threshold comparator offset, 30 mismatch samples (own row) | at most 3 mV | 4.4 mV worst, sigma 1.6 mV, missed | `block_tdc_offset` | tt |
-| Bit comparator offset, 30 mismatch samples (own row) | at most 40 mV | 30.6 mV worst, sigma 10 mV | `block_bit_comparator` | tt |
-| Preset one-shot width (own rows) | 20 to 80 ns | 37.1 to 52.2 ns | `block_preset` | all three |
+| Threshold comparator offset, 30 mismatch samples (own row) | at most 3 mV | 4.4 mV worst, missed | `block_tdc_offset` | tt |
+| Bit comparator offset, 30 mismatch samples (own row) | at most 40 mV | 24.5 mV worst | `block_bit_comparator` | tt |
+| Preset one-shot width (own rows) | 20 to 80 ns | 35.8 to 51.9 ns | `block_preset` | all three |
+
+The drawn core alone (`signoff run signoff/cbsc_core.toml`, extracted) passes DRC, LVS and its own
+rows: the load path from vout to a bottom plate is at most 1486 Ohm (ss_cold) against 1500 Ohm, and
+C2/C1 departs from 1 by at most 0.16 % (ff_hot) against 0.3 %. The block benches also run at eight
+crossed corners outside CI (`make crossed`, record in `doc/crossed_corners.rst`).
 
 The residue's departure from its best-fit line, and one transfer of a conversion, both from the same
 sign-off run, are drawn by `make plots` (`doc/plots.py`, which needs matplotlib):
@@ -80,7 +89,8 @@ picture below.
 ![cbsc_core layout](doc/cbsc_core_layout.png)
 
 Open items, with the reasons, are in `signoff/pending`, which CI prints. The Python model, the
-controller's own benches and flow, and three of the four planted faults are not built yet.
+controller's own benches and flow, and the model and logic faults are not built yet; the comparator
+noise fault is built but cannot count until the noise row is met.
 
 ## Tools
 
@@ -95,9 +105,10 @@ verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with d_co
 | `make check` | builds, runs the tests of the measurement scripts, then `signoff run` on every configuration in `signoff/` |
 | `make crossed` | runs the block benches at eight crossed corners (`corners/crossed.toml`, outside CI) and writes the record in `doc/crossed_corners.rst` |
 
-One conversion takes about 220 to 250 s of CPU at tt under Gear trtol 0.5 (8 staircase conversions in
-2009 s while other work shared the machine). A whole sign-off run is estimated at 300 to 420 CPU
-minutes on the schematic, over the 200 we aim at; the design notes (Simulation) give the profile.
+One conversion takes about 240 s of CPU at tt under Gear trtol 0.5. The clean-clone run of `.ci/run`
+took 77 minutes on 8 cores and 569 CPU minutes, far over the 200 we aim at (a staircase of eight
+conversions alone takes about 45 CPU minutes with the extracted core); the design notes (Simulation)
+give the profile, and the overrun is in `signoff/pending`.
 
 ## Ports
 
@@ -119,6 +130,7 @@ minutes on the schematic, over the 200 we aim at; the design notes (Simulation) 
 | `ip/` | one SPICE subcircuit a block, and the top netlist `cbsc_adc.spice` that wires them to the controller |
 | `rtl/` | the controller `cbsc_ctrl.sv` and the d_cosim wrapper |
 | `layout/` | the Magic script that draws `cbsc_core` |
+| `corners/` | the crossed-corner configuration of the block benches (outside CI) |
 | `benches/` | ngspice decks of the sign-off rows |
 | `measure/` | code reading, line fits and waveform timing used by the benches, with tests in `tests/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
