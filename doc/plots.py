@@ -28,7 +28,7 @@ def residue_plot(run, path):
     axes.axhline(-0.5, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("sampled input (V)")
     axes.set_ylabel("departure from line (mV)")
-    axes.set_title("Stage residue, first transfer (schematic)")
+    axes.set_title("Stage residue, first transfer (extracted core)")
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=110)
@@ -44,7 +44,7 @@ def transfer_plot(run, path):
     upper.plot(time, [waves["v(xadc.xstage.xc)"][k] for k in inside], label="summing node")
     upper.plot(time, [waves["v(vth)"][k] for k in inside], label="vth", linestyle="--")
     upper.set_ylabel("V")
-    upper.set_title("Transfer 1 of the 0.4698 V staircase conversion at tt (schematic)")
+    upper.set_title("Transfer 1 at 0.4698 V, tt (extracted core)")
     upper.legend(fontsize=8)
     for name, label in [("v(xadc.xstage.preset)", "preset"), ("v(xadc.xstage.cmp)", "comparator"),
                         ("v(xadc.xstage.xlogic.s)", "S")]:
