@@ -2,8 +2,8 @@
 .subckt ramp_coarse out e1 ib avdd avss
 
 * output cascode
-xm1 x a avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10 $ 12 uA near weak inversion, Vsd about 80 mV
-xm2 out cg x avdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10 $ standard Vt keeps off leakage at pA, drops 10 % only 0.1 V below avdd
+xm1 x a avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16 $ 19 uA near weak inversion, Vsd about 80 mV
+xm2 out cg x avdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16 $ standard Vt keeps off leakage at pA, drops 10 % only 0.1 V below avdd
 
 * bias leg, one tenth scale
 xm3 xr a avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit of xm1
@@ -29,6 +29,6 @@ xc2 a avdd sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 m=4 mult=4 $ 2 pF
 
 * When e1 rises, xc3 takes back the charge that the cascode gate draws from vb, so the source is at its
 * current 10 ns after e1. The step moves to the falling edge, where vb has the idle time to recover.
-xc3 vb e1b sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, the gate charge of xm2 over one supply swing
+xc3 vb e1b sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ 32 fF, the gate charge of xm2 over one supply swing
 
 .ends ramp_coarse
