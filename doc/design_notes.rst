@@ -205,8 +205,8 @@ up the narrow-width threshold term. Every mirror is built from identical units w
 ``mult``.
 
 **Coarse turn-on.** The cascode gate charge dumped into the bias node and kept the current 15 % low
-for over 100 ns. Both bias nodes have 2 pF to avdd, and a 20 fF capacitor to the inverted enable
-cancels the kick.
+for over 100 ns. Both bias nodes have 2 pF to avdd, and a capacitor to the inverted enable, sized to
+the cascode's gate charge (32 fF for 16 units), cancels the kick.
 
 **Fine output resistance.** With 55 mV across the main device the fine current varied 3 to 11 % over
 0.4 to 1.4 V. The cascode's W/L is now eight times the main device's, and the variation is 0.9 %.
@@ -265,13 +265,35 @@ switches turn off below about 0.6 V (``block_ramps``, schematic, with A's top pl
 for a balanced summing node). The row of our own is therefore set on the current. The slope's
 spread comes from the core's switches and is open.
 
-**Coarse rise time.** The coarse ramp takes 154 ns (tt), 181 ns (ss_cold) and 133 ns (ff_hot) from
-e1 to 1.45 V on the stage's load (``block_ramps``, schematic), against the 150 ns we had planned. Its
-current is 11.8, 11.1 and 12.6 uA at vout = 0.9 V, and the vout load is about 1.38 pF at ss_cold. The
-edge-to-S margin that this budget protects still holds with over 300 ns in the converter runs, so
-the current was left as it is and the row stays open. With the extracted core on vout the rise takes
-175 ns (tt), 204 ns (ss_cold) and 149 ns (ff_hot), and the staircase still leaves 365 ns from S to the
-next edge at ss_cold.
+**Coarse rise time.** The coarse ramp took 175 ns (tt), 204 ns (ss_cold) and 149 ns (ff_hot) from
+e1 to 1.45 V (``block_ramps``, extracted core), against the 150 ns of our own row. Its current was
+11.8, 11.1 and 12.6 uA at vout = 0.9 V, but the load it charges is larger than we had planned: from
+0.4 to 1.45 V the current into vout gives 1.45 pF at tt and 1.60 pF at ss_cold, against 1.15 and
+1.31 pF in the budget. We looked at the load side first. The extraction puts 68 fF of wiring on vout
+and 17 to 28 fF from each of the three bottom plates on vout to the rails, and the rest is the load
+pair's 800 fF, the transferring pair with its summing node and the load-path switches. The pairs are
+set by kT/C and the switches by the 1.5 kOhm load path (1486 Ohm at ss_cold), so no cheap cut lies
+there.
+
+The current is the cheaper lever, because the coarse source's average current is the charge it puts
+on vout and only its bias leg runs all the time. The output devices went from 10 to 16 units while the
+1.2 uA bias leg stayed as it was, so each unit carries the same current and keeps its 80 mV of
+headroom. A first run with the old 20 fF kick capacitor gave 115, 134 and 97 ns, with the current at
+0.9 V only 17.9 uA at tt instead of the expected 18.9 uA, because the larger cascode gate's charge was
+no longer cancelled. With the capacitor scaled to 32 fF the current is 18.8, 17.6 and 20.2 uA at
+0.9 V and the rise takes 110, 128 and 93 ns (``block_ramps``, extracted core). The turn-on is 1.9, 2.3
+and 1.2 ns, the ceiling stays at 1.80, 1.62 and 1.97 V, and the fine current varies by 1.7, 2.7 and
+1.3 %. Eighteen units
+(36 fF) gave 98 ns (tt) and 114 ns (ss_cold), but every extra microampere adds to the coarse overshoot
+that the fine ramp must walk back, so we kept 16.
+
+The larger overshoot costs fine-ramp time. On the staircase at tt the summing node now overshoots vth
+by up to 38 mV, the fine phase takes up to 297 ns from the comparator's coarse decision to S, and the
+least margin from S to the next edge is 405 ns (441 ns before). The eight codes still read 70 to 966
+with no error after gain and offset, the coarse delay is 5.9 ns and the lowest summing node 0.39 V
+(extracted core). On the residue bench at tt the departure is 0.41 mV and the later-transfer offset
+-0.85 mV. The mean supply current at tt rises from 60.55 to 61.08 uA (``supply_current``), more than
+the extra overshoot charge alone, about 0.1 uA, would explain; we have not split it further.
 
 **Comparator noise from a capacitive source.** Driven through the summing node's capacitors instead
 of an ideal source, the comparator's input met a resonance near 45 MHz, where the gain from the

@@ -91,6 +91,6 @@ xbit_op vout gbit_vout_p bc avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 
 
 * preset
 * Regular Vt keeps its leakage off vout at 85 C.
-xpre vout gpreset avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 220 Ohm at ss, 12 uA leaves 3 mV
+xpre vout gpreset avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 220 Ohm at ss, 19 uA leaves 4 mV
 
 .ends cbsc_core
