@@ -5,7 +5,7 @@
 xm1 x a avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16 $ 19 uA near weak inversion, Vsd about 80 mV
 xm2 out cg x avdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16 $ standard Vt keeps off leakage at pA, drops 10 % only 0.1 V below avdd
 
-* bias leg, one tenth scale
+* bias leg, one sixteenth scale
 xm3 xr a avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit of xm1
 xm4 a vb xr avdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit of xm2
 
