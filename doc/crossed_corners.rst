@@ -27,10 +27,10 @@ Rows
 ====================== ================== ============== ============== ======= ======= ====== ======= ====== ============== ======================= ========
 Row                    Limit              ss_cold_low_rc ff_hot_low_vdd ff_cold sf_cold sf_hot fs_cold fs_hot ff_hot_high_rc Status                  Worst at
 ====================== ================== ============== ============== ======= ======= ====== ======= ====== ============== ======================= ========
-coarse_ceiling         at least 1.45 V    1.62           1.607          1.98    1.62    1.62   1.619   1.595  1.963          met on the schematic    fs_hot
-coarse_turn_on         at most 10 ns      1.655          1.392          0.8729  0.9385  1.325  3.006   1.652  0.8944         met on the schematic    fs_cold
-coarse_rise            at most 150 ns     143.6          132.5          128.5   171.3   151.2  153.2   146.1  150.8          missed on the schematic sf_cold
-fine_current_variation at most 3 %        2.161          2.323          1.462   2.697   2.445  2.719   2.783  1.847          met on the schematic    fs_hot
+coarse_ceiling         at least 1.45 V    1.62           1.611          1.98    1.62    1.62   1.619   1.602  1.969          met on the schematic    fs_hot
+coarse_turn_on         at most 10 ns      2.304          1.958          1.173   1.23    1.847  4.49    2.387  1.242          met on the schematic    fs_cold
+coarse_rise            at most 150 ns     92.01          84.49          81.46   108.6   95.67  98.08   92.34  93.81          met on the schematic    sf_cold
+fine_current_variation at most 3 %        2.129          2.284          1.437   2.651   2.408  2.676   2.63   1.82           met on the schematic    fs_cold
 coarse_delay           at most 10 ns      6.234          5.961          5.362   5.709   6.192  6.064   6.39   5.932          met on the schematic    fs_hot
 fine_delay             at most 50 ns      11.97          11.72          11.25   10.79   11.87  12      12.44  12.42          met on the schematic    fs_hot
 tdc_offset             at most 3 mV       0.025          0.1251         0.0353  0.025   0.025  0.025   0.3748 0.1251         met on the schematic    fs_hot
@@ -49,24 +49,24 @@ Figure                     ss_cold_low_rc ff_hot_low_vdd ff_cold sf_cold sf_hot 
 bias_coarse_ua             1.14           1.219          1.218   1.057   1.192  1.186   1.221  1.247
 bias_fine_ua               0.4897         0.502          0.5106  0.4915  0.5006 0.4914  0.5004 0.5159
 bias_comparator_ua         1.974          2.017          2.05    1.977   2.011  1.981   2.013  2.071
-coarse_current_ua          10.69          11.77          11.9    10.06   11.57  11.45   12.05  12.95
-coarse_current_04_ua       11.03          12.3           12.25   10.35   11.94  11.84   12.65  13.35
-coarse_current_145_ua      10.14          10.75          11.46   9.557   10.74  10.71   10.93  12.26
-coarse_current_min_ua      10.19          10.8           11.48   9.592   10.79  10.77   11     12.28
-coarse_current_max_ua      11.02          12.29          12.24   10.34   11.94  11.84   12.64  13.35
-coarse_peak_ua             15.1           14.31          17.86   15.81   15.86  13.11   13.8   17.14
-coarse_turn_on_ns          1.655          1.392          0.8729  0.9385  1.325  3.006   1.652  0.8944
-coarse_rise_ns             143.6          132.5          128.5   171.3   151.2  153.2   146.1  150.8
-coarse_ceiling_v           1.62           1.607          1.98    1.62    1.62   1.619   1.595  1.963
-fine_slope_v_per_us        0.3968         0.3995         0.4129  0.3563  0.3585 0.3487  0.3436 0.3265
-fine_slope_min_v_per_us    0.3874         0.3955         0.4056  0.3477  0.352  0.3442  0.3185 0.324
-fine_slope_max_v_per_us    0.412          0.4087         0.4345  0.3675  0.3722 0.36    0.3524 0.3351
-fine_slope_variation_pct   6.202          3.305          7       5.559   5.623  4.537   9.876  3.416
-fine_current_ua            0.491          0.5041         0.5117  0.4937  0.503  0.4932  0.5027 0.5177
+coarse_current_ua          16.7           18.55          18.84   15.81   18.31  18.09   19.15  20.91
+coarse_current_04_ua       17.46          19.52          19.54   16.43   19.01  18.86   20.18  21.49
+coarse_current_145_ua      15.55          16.72          17.96   14.82   16.79  16.7    17.18  19.78
+coarse_current_min_ua      15.63          16.99          17.97   14.91   17.05  16.9    17.36  19.8
+coarse_current_max_ua      17.44          19.47          19.49   16.41   19     18.85   20.18  21.49
+coarse_peak_ua             22.24          21.39          26.57   23.4    23.38  19.85   20.97  26.29
+coarse_turn_on_ns          2.304          1.958          1.173   1.23    1.847  4.49    2.387  1.242
+coarse_rise_ns             92.01          84.49          81.46   108.6   95.67  98.08   92.34  93.81
+coarse_ceiling_v           1.62           1.611          1.98    1.62    1.62   1.619   1.602  1.969
+fine_slope_v_per_us        0.3928         0.3959         0.4095  0.353   0.3551 0.346   0.3454 0.3244
+fine_slope_min_v_per_us    0.3835         0.392          0.4022  0.3445  0.3487 0.3416  0.3408 0.3218
+fine_slope_max_v_per_us    0.4082         0.4053         0.431   0.3644  0.369  0.3575  0.3589 0.3331
+fine_slope_variation_pct   6.288          3.36           7.043   5.636   5.722  4.574   5.246  3.461
+fine_current_ua            0.4909         0.5041         0.5116  0.4936  0.503  0.4931  0.5026 0.5177
 fine_current_min_ua        0.4876         0.5004         0.5086  0.49    0.4992 0.4894  0.4987 0.5144
-fine_current_max_ua        0.4983         0.5122         0.5161  0.5034  0.5116 0.5029  0.5128 0.524
-fine_current_variation_pct 2.161          2.323          1.462   2.697   2.445  2.719   2.783  1.847
-fine_turn_on_ns            1.051          0.6291         0.4819  0.6333  0.591  1.36    -494.9 0.4643
+fine_current_max_ua        0.4981         0.512          0.516   0.5032  0.5114 0.5027  0.512  0.5238
+fine_current_variation_pct 2.129          2.284          1.437   2.651   2.408  2.676   2.63   1.82
+fine_turn_on_ns            1.052          0.6317         0.4818  0.6305  0.5918 1.368   0.9276 0.4646
 ========================== ============== ============== ======= ======= ====== ======= ====== ==============
 
 block_tdc_offset

@@ -283,7 +283,7 @@ headroom. A first run with the old 20 fF kick capacitor gave 115, 134 and 97 ns,
 no longer cancelled. With the capacitor scaled to 32 fF the current is 18.8, 17.6 and 20.2 uA at
 0.9 V and the rise takes 110, 128 and 93 ns (``block_ramps``, extracted core). The turn-on is 1.9, 2.3
 and 1.2 ns, the ceiling stays at 1.80, 1.62 and 1.97 V, and the fine current varies by 1.7, 2.7 and
-1.3 %. Eighteen units
+1.3 %. The six extra drains on vout slow the fine slope by about 1 % (crossed corners, schematic). Eighteen units
 (36 fF) gave 98 ns (tt) and 114 ns (ss_cold), but every extra microampere adds to the coarse overshoot
 that the fine ramp must walk back, so we kept 16.
 
@@ -335,7 +335,7 @@ Crossed corners
 (slow transistors with low R and C at 0 C and 1.62 V, fast transistors at 1.62 V and 85 C and at 1.98 V
 and 0 C, sf and fs at 1.62 V and at 0 C and 85 C, fast transistors with high R and C) and writes the
 record *Crossed corners* beside these notes. The coarse turn-on failure above was found there. On the
-last run, with the comparator's plain diode loads, the coarse rise time (129 to 171 ns, worst at
-sf_cold) and the comparator noise (137 to 197 uV, worst at sf_hot) miss their rows as they do at the
-specification's corners, and every other row is met. That run took 592 s of CPU (6.5 minutes on two
-workers).
+last run, with the 16-unit coarse source, the coarse rise takes 81 to 109 ns (worst at sf_cold, 171 ns
+with 10 units) and the turn-on at most 4.5 ns (fs_cold). The comparator noise (137 to 197 uV, worst at
+sf_hot) misses its row as it does at the specification's corners, and every other row is met. That run
+took about 530 s of CPU (9 minutes on one worker).
