@@ -283,17 +283,19 @@ headroom. A first run with the old 20 fF kick capacitor gave 115, 134 and 97 ns,
 no longer cancelled. With the capacitor scaled to 32 fF the current is 18.8, 17.6 and 20.2 uA at
 0.9 V and the rise takes 110, 128 and 93 ns (``block_ramps``, extracted core). The turn-on is 1.9, 2.3
 and 1.2 ns, the ceiling stays at 1.80, 1.62 and 1.97 V, and the fine current varies by 1.7, 2.7 and
-1.3 %. The six extra drains on vout slow the fine slope by about 1 % (crossed corners, schematic). Eighteen units
-(36 fF) gave 98 ns (tt) and 114 ns (ss_cold), but every extra microampere adds to the coarse overshoot
-that the fine ramp must walk back, so we kept 16.
+1.3 %. The six extra drains on vout slow the fine slope by about 1 % (crossed corners, schematic).
+Eighteen units (36 fF) gave 98 ns (tt) and 114 ns (ss_cold), but every extra microampere adds to the
+coarse overshoot that the fine ramp must walk back, so we kept 16.
 
-The larger overshoot costs fine-ramp time. On the staircase at tt the summing node now overshoots vth
-by up to 38 mV, the fine phase takes up to 297 ns from the comparator's coarse decision to S, and the
-least margin from S to the next edge is 405 ns (441 ns before). The eight codes still read 70 to 966
-with no error after gain and offset, the coarse delay is 5.9 ns and the lowest summing node 0.39 V
-(extracted core). On the residue bench at tt the departure is 0.41 mV and the later-transfer offset
--0.85 mV. The mean supply current at tt rises from 60.55 to 61.08 uA (``supply_current``), more than
-the extra overshoot charge alone, about 0.1 uA, would explain; we have not split it further.
+The larger overshoot costs fine-ramp time. In the staircase's waveforms at tt the summing node now
+overshoots vth by up to 38 mV, the fine phase takes up to 297 ns from the comparator's coarse decision
+to S, and the least margin from S to the next edge is 405 ns, against 441 ns before. The eight codes
+still read 70 to 966 with no error after gain and offset, the coarse delay is 5.9 ns and the lowest
+summing node 0.39 V (``staircase``, tt, extracted core). The residue departs from its line by 0.41 mV
+(tt) and 0.44 mV (ff_hot), and the later transfers' offset is -0.85 and -2.26 mV (``residue``,
+extracted core). The mean supply current at tt rises from 60.55 to 61.08 uA (``supply_current``),
+more than the extra overshoot charge alone, about 0.1 uA, would explain; we have not split it
+further.
 
 **Comparator noise from a capacitive source.** Driven through the summing node's capacitors instead
 of an ideal source, the comparator's input met a resonance near 45 MHz, where the gain from the
