@@ -287,16 +287,16 @@ and 1.2 ns, the ceiling stays at 1.80, 1.62 and 1.97 V, and the fine current var
 Eighteen units (36 fF) gave 98 ns (tt) and 114 ns (ss_cold), but every extra microampere adds to the
 coarse overshoot that the fine ramp must walk back, so we kept 16.
 
-The larger overshoot costs fine-ramp time. In the staircase's waveforms the summing node now
-overshoots vth by up to 38 mV (tt) and 48 mV (ss_cold), and the fine phase takes up to 297 and 369 ns
-from the comparator's coarse decision to S. The least margin from S to the next edge is 405 ns (tt)
-and 310 ns (ss_cold), against 441 and 365 ns before. The eight codes still read 70 to 966 at tt and
-71 to 967 at ss_cold with no error after gain and offset, the coarse delay is 5.9 and 6.2 ns, and the
-lowest summing node 0.39 and 0.38 V (``staircase``, extracted core). The residue departs from its line by 0.41 mV
-(tt), 0.31 mV (ss_cold) and 0.44 mV (ff_hot), and the later transfers' offset is -0.85, -0.15 and
--2.26 mV (``residue``, extracted core). The mean supply current at tt rises from 60.55 to 61.08 uA (``supply_current``),
-more than the extra overshoot charge alone, about 0.1 uA, would explain; we have not split it
-further.
+The larger overshoot costs fine-ramp time. In the staircase's waveforms the summing node now overshoots
+vth by up to 38 mV (tt) and 48 mV (ss_cold), and the fine phase takes up to 297 and 369 ns from the
+comparator's coarse decision to S. The least margin from S to the next edge is 405 ns (tt) and 310 ns
+(ss_cold), against 441 and 365 ns before. The eight codes still read 70 to 966 at tt and 71 to 967 at
+ss_cold with no error after gain and offset, the coarse delay is 5.9 and 6.2 ns, and the lowest summing
+node 0.39 and 0.38 V (``staircase``, extracted core). The residue departs from its line by 0.41 mV
+(tt), 0.31 mV (ss_cold) and 0.44 mV (ff_hot), and the later transfers' offset is -0.85, -0.15 and -2.26
+mV (``residue``, extracted core). The mean supply current at tt rises from 60.55 to 61.08 uA
+(``supply_current``), more than the extra overshoot charge alone, about 0.1 uA, would explain; we have
+not split it further.
 
 **Comparator noise from a capacitive source.** Driven through the summing node's capacitors instead
 of an ideal source, the comparator's input met a resonance near 45 MHz, where the gain from the
