@@ -293,8 +293,8 @@ comparator's coarse decision to S. The least margin from S to the next edge is 4
 (ss_cold), against 441 and 365 ns before. The eight codes still read 70 to 966 at tt and 71 to 967 at
 ss_cold with no error after gain and offset, the coarse delay is 5.9 and 6.2 ns, and the lowest summing
 node 0.39 and 0.38 V (``staircase``, extracted core). The residue departs from its line by 0.41 mV
-(tt), 0.31 mV (ss_cold) and 0.44 mV (ff_hot), and the later transfers' offset is -0.85, -0.15 and -2.26
-mV (``residue``, extracted core). The mean supply current at tt rises from 60.55 to 61.08 uA
+(tt), 0.31 mV (ss_cold) and 0.44 mV (ff_hot), and the later transfers' offset is -0.85, -0.15 and
+-2.26 mV (``residue``, extracted core). The mean supply current at tt rises from 60.55 to 61.08 uA
 (``supply_current``), more than the extra overshoot charge alone, about 0.1 uA, would explain; we have
 not split it further.
 
