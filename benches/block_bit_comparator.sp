@@ -1,9 +1,9 @@
 * block_bit_comparator: offsets of the two bit comparators on vout, strobed as in a transfer
 .param ripple_amp=0 ripple_delay=0 ripple_phase=0
-.param period=50n window=2u
+.param period=50n window=1u
 .include $ROOT/benches/sources.spice
 
-* vout ramps through 80 mV about vrn, then about vrp, 2 mV a strobe
+* vout ramps through 80 mV about vrn, then about vrp, 4 mV a strobe
 vout_src vout_s 0 pwl(0 0.735 {window} 0.815 {window + 50n} 0.985 {2*window + 50n} 1.065)
 rvout vout_s vout 1k
 vin_src vin_s 0 0.9
@@ -28,7 +28,7 @@ rstrobe strobe_s strobe 50
 .csparam window={window}
 .csparam period={period}
 .save v(vout) v(hi) v(lo) v(strobe)
-.tran 1n {2*window + 100n}
+.tran 5n {2*window + 100n}
 
 .control
 run
