@@ -11,8 +11,7 @@ xdecap avss vdd_logic avss avss sky130_fd_pr__nfet_01v8 w=10 l=10 m=12 mult=12 a
 
 * preset one-shot of pair A
 xslowap slow_a swap_a vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ fast reset when the transfer ends
-xslowan1 slow_a swap_a starve_a avss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ starved pull-down, 40 ns at tt
-xslowan2 starve_a swap_a avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xslowan slow_a swap_a avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ starved pull-down, 40 ns at tt
 xslowac avss slow_a avss avss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 150 fF timing capacitor
 xlateap late_a slow_a vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xlatean late_a slow_a avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -21,8 +20,7 @@ xearlyan early_a late_a avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 
 * preset one-shot of pair B
 xslowbp slow_b swap_b vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ fast reset when the transfer ends
-xslowbn1 slow_b swap_b starve_b avss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ starved pull-down, 40 ns at tt
-xslowbn2 starve_b swap_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xslowbn slow_b swap_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ starved pull-down, 40 ns at tt
 xslowbc avss slow_b avss avss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 150 fF timing capacitor
 xlatebp late_b slow_b vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xlatebn late_b slow_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -134,8 +132,7 @@ xlatan lat_a lat_a_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 
 * comparator on pair A for about 35 ns at tt before its top plate may open
 xcrdap cslow_a gcmp_a vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ fast reset when the comparator leaves
-xcrdan1 cslow_a gcmp_a cstarve_a avss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ starved pull-down
-xcrdan2 cstarve_a gcmp_a avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcrdan cslow_a gcmp_a avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ starved pull-down
 xcrdac cslow_a avss sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66  $ 150 fF timing capacitor
 xcrda1p cready_a cslow_a vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcrda1n cready_a cslow_a avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -166,8 +163,7 @@ xlatbn lat_b lat_b_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 
 * comparator on pair B for about 35 ns at tt before its top plate may open
 xcrdbp cslow_b gcmp_b vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ fast reset when the comparator leaves
-xcrdbn1 cslow_b gcmp_b cstarve_b avss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ starved pull-down
-xcrdbn2 cstarve_b gcmp_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcrdbn cslow_b gcmp_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ starved pull-down
 xcrdbc cslow_b avss sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66  $ 150 fF timing capacitor
 xcrdb1p cready_b cslow_b vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcrdb1n cready_b cslow_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
