@@ -16,6 +16,8 @@ rvin vin_s vin 1k
 + v(xadc.xstage.swap_a) v(xadc.xstage.swap_b) v(xadc.xstage.xcore.xa) v(xadc.xstage.xcore.xb)
 + v(xadc.xstage.gtop_a) v(xadc.xstage.gtop_b)
 .tran 10n {49*tclk+50n}
+* KLU, because factoring took a quarter of the analysis with the default solver
+.options klu
 
 .control
 run

@@ -45,6 +45,8 @@ xst avdd 0 vin vrefp vrefn vcm vth vrp vrn ibias track xfer_a xfer_b refp refn s
 
 .save v(vin) v(xst.xcore.b1a) v(xst.xcore.xa) v(xst.xcore.b1b) v(xst.xcore.xb) v(xst.gtop_a) v(xst.gtop_b)
 .tran 10n {53*tclk}
+* KLU, because factoring took a quarter of the analysis with the default solver
+.options klu
 
 .control
 run

@@ -11,6 +11,8 @@ rvin vin_s vin 1k
 
 .save i(vavdd)
 .tran 10n {25*tclk}
+* KLU, because factoring took a quarter of the analysis with the default solver
+.options klu
 
 .control
 run

@@ -44,6 +44,7 @@ def deck(header, netlist, top, amplitude, phase):
         "rvin vin_s vin 1k",
         ".save v(vin)",
         f".tran 10n {13 * TCLK + 20e-9!r}",
+        ".options klu",
         ".control",
         "run",
         ".endc",
