@@ -10,6 +10,8 @@ xrsup vdd_logic avss avdd avdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 
 xdecap avss vdd_logic avss avss sky130_fd_pr__nfet_01v8 w=10 l=10 m=12 mult=12 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ about 10 pF of gate, 5 ns with the series device
 
 * preset one-shot of pair A
+* Each starved pull-down is one long device. The middle node of a two-device stack floated and
+* followed every edge of its gate, and the solver spent about 20 steps a transfer on it.
 xslowap slow_a swap_a vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ fast reset when the transfer ends
 xslowan slow_a swap_a avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ starved pull-down, 40 ns at tt
 xslowac avss slow_a avss avss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 150 fF timing capacitor
