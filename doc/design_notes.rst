@@ -14,8 +14,9 @@ that the solver happens to sample mid-way reaches the controller as 0 to x and t
 positive edges. The co-simulation wrapper now takes an unknown input as 0.
 
 **Latches flipping with the KLU solver.** With ``.options klu`` a conversion ran 1.6 times faster,
-but pair B's top-plate latch and the first-crossing latch changed state with no input to set them. KLU
-is not used.
+but pair B's top-plate latch and the first-crossing latch changed state with no input to set them. The
+same flips came with the default solver at trtol 7 (next note), and at trtol 0.5 KLU moves no code, so
+the converter benches use it again (KLU at trtol 0.5).
 
 **Latches flipping at the comparator decision.** With the default trapezoidal method, and later with
 Gear, a logic latch (first crossing, S, top plate or comparator pointer) settled in its other state
@@ -73,8 +74,67 @@ now follows the comparator hand-over add about 140 points a transfer (25 %). ``i
 ``maxord=3`` left the point count unchanged. Gear trtol 1 with KLU saves about 25 % and keeps every
 code, but it moves later residues by up to 0.4 mV against trtol 0.5 (residue bench, tt) while first
 transfers agree within 0.04 mV: the step near the fine crossing sets the comparator's overshoot. So
-every bench still runs Gear at trtol 0.5 without KLU. What is left is the device count of the logic and
-drivers, which sets the cost of every point, and the number of separate switching events a transfer.
+every bench still runs Gear at trtol 0.5. What is left is the device count of the logic and drivers,
+which sets the cost of every point, and the number of separate switching events a transfer.
+
+**KLU at trtol 0.5, and merged one-shot stacks.** Measured again on the same deck with the extracted
+core (13 clocks and 30 ns, so that the code is logged), the default solver spent 26 % of the analysis
+factoring and solving (79 s of 303 s) and KLU 11 % (28 s of 203 s). KLU leaves the truncation-error
+control alone, so the steps stay within 2 % of the default solver's. The comparator-noise bench keeps
+the default solver, because KLU breaks ``.noise``, so KLU is set in the converter decks and not in the
+sign-off's options.
+
+The four starved one-shots (the two preset one-shots and the two that let the comparator settle on the
+load pair) each pulled their timing capacitor down through two long devices in series. The node
+between the two floated while the stack was off and followed every edge of its gate by coupling, so
+the solver resolved it around the swap and the comparator hand-over. Each stack is now one device of
+twice the length, which saves about 20 points a transfer, and the preset lasts 39.63 ns instead of
+39.65 ns (block_preset, tt).
+
+==============================================  ===========  ==========  ========  =======
+Run (extracted core, tt)                        Time points  Rejected    CPU (s)   Code
+==============================================  ===========  ==========  ========  =======
+former design, Gear trtol 0.5                   12,913       3,636       282       959
+former design, Gear trtol 0.5 with KLU          12,688       3,548       219       959
+stacks merged, Gear trtol 0.5                   12,633       3,538       274       959
+stacks merged, Gear trtol 0.5 with KLU          12,684       3,557       204       959
+stacks merged, Gear trtol 1 with KLU            10,287       2,840       190       959
+==============================================  ===========  ==========  ========  =======
+
+The two changes together take a conversion from 282 to 204 s of CPU (1.38 times). The residue bench
+took 13.4 minutes of one core against 19.5 before, and the staircase 24 minutes against about 35 at
+the former cost of a conversion (both tt, extracted core). Against the former design, no residue of
+the residue bench moved by more than 0.03 mV once the change it starts from is taken out (a third
+transfer carries four times the change of the first, and held up to 0.12 mV more), and the bench's
+figures moved by at most 0.012 mV. The staircase read 70, 966, 198, 838, 326, 710, 454 and 582, all
+on one straight line as in the clean-clone run, and its timing rows gave 440.9 ns from S to the next
+edge, 0.79 ns from the C2 reference switch to the preset, 0.26 ns from the top-plate opening to the
+strobe and 0.39 V on the lowest summing node (all tt). One conversion of 1.3375 V reads 959 at tt and ss_cold and 957 at ff_hot under Gear trtol
+0.5 with KLU, as the former design did under Gear trtol 0.5, and 959 at tt and ss_cold under Gear
+trtol 1 with KLU, as the former design did at tt. The former design reads 957 at ff_hot on the
+schematic core as well, so the codes 963, 960 and 962 of the earlier note date from an earlier state
+of the design.
+
+This is far short of the 200 CPU minutes a sign-off should take. Scaled by the cost of a conversion,
+the clean-clone run would now take about 400 CPU minutes. The points still crowd where they did: about
+150 in the 5 ns after the clock edge, 75 at the coarse crossing and 210 from the fine crossing to the
+strobe, a transfer. Device evaluation is now three quarters of the analysis, so a further cut has to
+come from the logic's and drivers' device count and from the chains of gates that switch one after
+another after each event. At S, for example, the crossing latch, S, the fine-ramp enable, the
+top-plate gate, the comparator pointer and both comparator select groups each take 5 to 15 points in
+turn.
+
+**The comparator pointer flips in one long step at ff_hot.** On the extracted core, one conversion of
+1.3375 V reads 957 at ff_hot under Gear trtol 0.5 but 1008 under Gear trtol 1 with KLU (1023 with the
+merged stacks), while tt and ss_cold read 959 under both settings with the merged stacks. In the fourth
+transfer, as pair A's summing node passes 0.907 V during the coarse ramp, the solver takes 5 ns steps
+and the comparator pointer (ptr_a, ptr_b) settles on B within one of them near 172 ns, with neither
+top-plate latch set. The comparator then watches pair B, trips on the wrong pair, and S fires 13 ns into
+the fine ramp, about 70 mV early. The former design fails in the same transfer, so the merge did not
+cause it. With the schematic core the former design reads 957 at ff_hot under Gear trtol 1 with KLU
+too, so the extracted core's parasitics make the difference. The pointer latch likely needs the same
+treatment as the S latch (more charge on its nodes, or an enable next to the rail), which is still to
+do.
 
 The timing rows now come from the staircase's own waveforms, which saves the two conversions a corner
 of the former timing bench. The supply-ripple bench runs its nine conversions as separate ngspice
