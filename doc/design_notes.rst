@@ -131,8 +131,8 @@ transfer, as pair A's summing node passes 0.907 V during the coarse ramp, the so
 and the comparator pointer (ptr_a, ptr_b) settles on B within one of them near 172 ns, with neither
 top-plate latch set. The comparator then watches pair B, trips on the wrong pair, and S fires 13 ns into
 the fine ramp, about 70 mV early. The former design fails in the same transfer, so the merge did not
-cause it. With the schematic core the former design reads 957 at ff_hot under Gear trtol 1 with KLU
-too, so the extracted core's parasitics make the difference. The pointer latch likely needs the same
+cause it. With the schematic core both designs read 957 at ff_hot under Gear trtol 1 with KLU, so
+the extracted core's parasitics make the difference. The pointer latch likely needs the same
 treatment as the S latch (more charge on its nodes, or an enable next to the rail), which is still to
 do.
 
