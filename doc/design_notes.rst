@@ -107,7 +107,8 @@ the former cost of a conversion (both tt, extracted core). Against the former de
 the residue bench moved by more than 0.03 mV once the change it starts from is taken out (a third
 transfer carries four times the change of the first, and held up to 0.12 mV more), and the bench's
 figures moved by at most 0.012 mV. The staircase read 70, 966, 198, 838, 326, 710, 454 and 582, all
-on one straight line as in the clean-clone run, and its timing rows gave 440.9 ns from S to the next
+on one straight line as in the clean-clone run (the former design read the same first six codes in a
+run stopped after them), and its timing rows gave 440.9 ns from S to the next
 edge, 0.79 ns from the C2 reference switch to the preset, 0.26 ns from the top-plate opening to the
 strobe and 0.39 V on the lowest summing node (all tt). One conversion of 1.3375 V reads 959 at tt and ss_cold and 957 at ff_hot under Gear trtol
 0.5 with KLU, as the former design did under Gear trtol 0.5, and 959 at tt and ss_cold under Gear
