@@ -78,10 +78,12 @@ xcm_bp b2b gvcm_b_p vcm avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.7
 xrn_bn b2b grefn_b vrefn avss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.6 kOhm at 0.4 V, ss_cold
 
 * comparator input select
-xcmp_an xc gcmp_a xa avss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ signal only, small kick
-xcmp_ap xc gcmp_a_p xa avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcmp_bn xc gcmp_b xb avss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ signal only, small kick
-xcmp_bp xc gcmp_b_p xb avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Four times the bit selects' width: at 10 kOhm its thermal noise on the comparator's input
+* capacitance was most of what the comparator reads beyond its own.
+xcmp_an xc gcmp_a xa avss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2.5 kOhm with the pfet at vcm
+xcmp_ap xc gcmp_a_p xa avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcmp_bn xc gcmp_b xb avss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2.5 kOhm with the pfet at vcm
+xcmp_bp xc gcmp_b_p xb avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bit comparator input select
 xbit_in bc gbit_vin vin avss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ signal only, small kick
