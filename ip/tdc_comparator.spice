@@ -8,14 +8,24 @@ xmb2 pbias ib avss avss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=
 xmb3 pbias pbias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1 uA reference
 xmb4 tail2 pbias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 6 uA
 xmb5 tail3 ib avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4 uA
+xmb6 pbleed ib avss avss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1 uA into the bleed reference
+xmb7 pbleed pbleed avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit of the bleed sources
+
+* The stages share ib, and the third stage's tail kicked it through xmb5's gate-drain capacitance,
+* which fed back to every tail and peaked the input near 30 to 50 MHz. 1 pF holds it still.
+xcib ib avss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * band-limiting preamp
 xm1 stage1_p inp tail1 avss sky130_fd_pr__nfet_01v8 w=140 l=0.3 nf=1 ad=40.6 as=40.6 pd=280.6 ps=280.6  $ 42 um2, weak inversion, regular Vt for 0.52 mV sigma
 xm2 stage1_m inm tail1 avss sky130_fd_pr__nfet_01v8 w=140 l=0.3 nf=1 ad=40.6 as=40.6 pd=280.6 ps=280.6  $ matched to xm1
 * Plain diode loads, without the cross-coupled pair: its gain put a lagging Miller term on xm1's Cgd,
 * which peaked the floating summing node near 50 MHz.
-xm3 stage1_p stage1_p avdd avdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 20 um2, gain 4, stage1 0.67 V at ss_cold
-xm4 stage1_m stage1_m avdd avdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ matched to xm3
+* Regular-Vt bleed sources carry half of each side's current, so the diodes run at 10 uA and the
+* stage gains about 8. Regular Vt matches 2.4 times better than low Vt for the area.
+xm3 stage1_p stage1_p avdd avdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 10 uA, stage1 0.65 V at ss_cold
+xm4 stage1_m stage1_m avdd avdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ matched to xm3
+xm5 stage1_p pbleed avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA, 160 um2
+xm6 stage1_m pbleed avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched to xm5
 
 * second stage
 xm7 stage2_p stage1_p tail2 tail2 sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 3 uA, weak inversion
