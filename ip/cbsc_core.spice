@@ -78,11 +78,11 @@ xcm_bp b2b gvcm_b_p vcm avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.7
 xrn_bn b2b grefn_b vrefn avss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.6 kOhm at 0.4 V, ss_cold
 
 * comparator input select
-* Four times the bit selects' width: at 10 kOhm its thermal noise on the comparator's input
-* capacitance was most of what the comparator reads beyond its own.
-xcmp_an xc gcmp_a xa avss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2.5 kOhm with the pfet at vcm
+* Four times the bit selects' width, because its thermal noise on the comparator's input
+* capacitance was the largest part of the comparator's noise from outside the comparator.
+xcmp_an xc gcmp_a xa avss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of the former resistance
 xcmp_ap xc gcmp_a_p xa avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcmp_bn xc gcmp_b xb avss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2.5 kOhm with the pfet at vcm
+xcmp_bn xc gcmp_b xb avss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of the former resistance
 xcmp_bp xc gcmp_b_p xb avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bit comparator input select

@@ -11,8 +11,8 @@ xmb5 tail3 ib avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=2 mult=2 ad=0.58 
 xmb6 pbleed ib avss avss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1 uA into the bleed reference
 xmb7 pbleed pbleed avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit of the bleed sources
 
-* The stages share ib, and the third stage's tail kicked it through xmb5's gate-drain capacitance,
-* which fed back to every tail and peaked the input near 30 to 50 MHz. 1 pF holds it still.
+* Every tail mirrors ib, so a swing on ib moves all stages at once. 1 pF holds it still, which
+* lowered the input's peak near 45 MHz and cut the bias noise.
 xcib ib avss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * band-limiting preamp
