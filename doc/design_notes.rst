@@ -186,6 +186,52 @@ The second and third stages run at 3 and 2 uA a side, and larger gates on their 
 restoring xm11 to xm15 alone brought the coarse delay back to 8.0 ns at tt. The offset fix therefore
 needs more gain ahead of those stages rather than larger devices in them.
 
+**Select switch noise.** The comparator select switch in the core (0.5 um NMOS, 1 um PMOS) was the
+largest noise source outside the comparator, 83 uV of 174 uV at ss_cold. Widening the bench's copy of
+it, with the comparator of the entry above, gave the following (``comparator_noise``, schematic):
+
+=======================  ======  =======  ======
+Select switch width      tt      ss_cold  ff_hot
+=======================  ======  =======  ======
+1x (0.5 um and 1 um)     161     174      169
+2x                       152     155      165
+4x                       148     144      164
+6x                       147     141      163
+=======================  ======  =======  ======
+
+Beyond four times little is left to gain, so the select switches of both pairs are now 2 um and 4 um,
+in the core netlist, its layout and the bench. The core still passes DRC, LVS and its own rows on
+its extraction (``signoff run`` on the core alone: load path 1486 Ohm at ss_cold, C2/C1 within
+0.17 %). The switch hardly moved ff_hot: there the split gave 86 and 74 uV for the input pair and
+95 uV for the second stage (xm7 to xm10) together, because the first stage gains only 4.
+
+**First-stage gain and the shared bias.** Raising the first stage's gain made the input peak again.
+With bleed sources taking 12 of the 20 uA from narrower diodes, the gain from the reference to the
+comparator input rose to 0.55 near 56 MHz and tt read 748 uV; with 8 uA it read 156, 142 and 162 uV
+(tt, ss_cold, ff_hot). Cascoding the input pair, with its gates on a diode above the tail, left the
+peak where it was (151, 150 and 168 uV). A wider xm7 and xm8 (w=32) or a larger third-stage mirror
+(xm13 to xm15 at w=2, l=1) each put a new peak of 0.9 to 1.0 near 28 MHz, so these nodes are coupled
+to the input through something other than the first stage. Every tail mirrors ib, and a swing on ib
+moves all three stages together. A 1 pF MIM capacitor on ib brought the ff_hot figure from 152 to
+146 uV (second stage at 6 uA), lowered the peak, and made the bleed sources usable. The comparator
+now has regular-Vt bleed sources (xm5 and xm6, 10 uA each, 160 um2) beside low-Vt diodes of w=5,
+l=2, which take the first stage's gain from about 4 to about 8 at the same 40 uA tail. It reads
+131 uV (tt), 126 uV (ss_cold) and 147 uV (ff_hot) (``comparator_noise``, schematic). Running the
+second stage at 6 uA a side as well gives 126, 121 and 143 uV for 6 uA more supply current, which
+we did not take. The bleed reference costs 1 uA of supply current. The first stage's lower pole
+raises the coarse delay to 8.7 ns (tt), 8.6 ns (ss_cold) and 8.5 ns (ff_hot); the fine delay is
+12.6, 12.3 and 13.4 ns (``block_tdc_delay``, extracted core).
+
+**Offset after the gain change.** A 5 mV source in one gate moved the offset at the input by 1.2 mV
+for xm3 and for xm7, and 0.1 to 0.2 mV for xm9, xm11, xm13 and xm14, before the change. With the
+bleed sources these fall to 0.55 mV for xm3 and 0.65 mV for xm7, and the bleed source itself adds
+1.05 mV for its 0.5 mV sigma. Over 30 mismatch samples at tt the sigma is 1.12 mV and the worst is
+3.18 mV (sample 22, the only one over 3 mV) (``block_tdc_offset``, schematic), against 4.4 mV
+before. The row is still missed by 0.18 mV. An intermediate version with xm7 and xm8 at l=0.45 was
+worse (sigma 1.97 mV, 4.73 mV worst): the kit's low-Vt PMOS bin from 0.35 to 0.5 um has a smaller
+threshold term but a four times larger oxide-thickness term. The next step is a lower diode current
+for more gain, now that the bias no longer peaks, or a second stage of regular-Vt or NMOS devices.
+
 **Bit comparator kickback.** A fast tail kicked about 3 fC into the 10 kOhm reference and decided
 wrongly by tens of mV; a weak tail fixed it. An SR latch whose NAND gates loaded the latch nodes
 unequally made the offset depend on the previous decision; equal inverters in front of a NOR latch
@@ -283,13 +329,15 @@ With it the comparator reads 209 uV (tt), 343 uV (ss_cold) and 147 uV (ff_hot) a
 170 uV and a noisy one 201 uV, so the switch's thermal noise and the comparator's response to a
 capacitive source each account for part of the rise; the switch is weakest at ss_cold. The
 first-stage change in *Miller peaking at the floating input* (Comparators) brings this to 161, 174
-and 169 uV; the row is still open.
+and 169 uV. The wider select switch and the gain change in *Select switch noise* and *First-stage
+gain and the shared bias* (Comparators) bring it to 131, 126 and 147 uV.
 
 **Threshold comparator offset.** Over 30 mismatch samples at tt the static offset has a sigma of
 1.8 mV and reaches 4.4 mV (``block_tdc_offset``), which is about 14 mV at vout. That is most of the
 20 mV of residue offset that once cost 20 codes. From the device areas we estimate about 1 mV from the
 input pair (42 um2 a device) and most of the rest from the 2.5 um2 PMOS diode loads. A simulated
-split for the present first stage is in *Offset and speed* (Comparators). Not fixed.
+split for the present first stage is in *Offset and speed* (Comparators). With the bleed sources the
+worst sample is 3.18 mV (*Offset after the gain change*); not fixed.
 
 **Coarse turn-on at 1.62 V and 85 C.** At fs_hot (1.62 V, 85 C) the coarse source took 101 ns to reach
 95 % of its current and 231 ns to reach 1.45 V (``block_ramps`` at the crossed corners). Its cascode gate
