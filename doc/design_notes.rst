@@ -199,11 +199,20 @@ Select switch width      tt      ss_cold  ff_hot
 6x                       147     141      163
 =======================  ======  =======  ======
 
-Beyond four times little is left to gain, so the select switches of both pairs are now 2 um and 4 um,
-in the core netlist, its layout and the bench. The core still passes DRC, LVS and its own rows on
-its extraction (``signoff run`` on the core alone: load path 1486 Ohm at ss_cold, C2/C1 within
-0.17 %). The switch hardly moved ff_hot: there the split gave 86 and 74 uV for the input pair and
-95 uV for the second stage (xm7 to xm10) together, because the first stage gains only 4.
+The switch hardly moved ff_hot: there the split gave 86 and 74 uV for the input pair and 95 uV for
+the second stage (xm7 to xm10) together, because the first stage gains only 4.
+
+**Select switch and the other pair's plates.** With the select switches drawn at four times the
+width, the taller rows of column 1 raised the summing-node buses under the other pair's bottom-plate
+tracks: xa to b2b went from 0.16 to 0.26 fF, xb to b2a from 0.16 to 0.24 fF and xc to b1b from 0.12
+to 0.29 fF. The residue departure grew from 0.40 to 0.64 mV at tt with the old comparator and to
+0.67 mV (tt) and 0.51 mV (ss_cold) with the new one (``residue``, extracted core), mostly in the first
+transfer and in A to B, as in *Memory between the pairs* (Layout). The select switches are now twice
+the bit selects' width, with 1 um NMOS and a two-finger 2 um PMOS whose rows are barely taller than
+before; the PMOS of pair A has xa on its middle strip, so its stub stays below the b2b track. This
+gives xa to b2b 0.17 fF, xb to b2a 0.23 fF and xc to b1b 0.20 fF. The core passes DRC, LVS and its
+own rows on its extraction (``signoff run`` on the core alone: load path 1486 Ohm at ss_cold, C2/C1
+within 0.15 %).
 
 **First-stage gain and the shared bias.** Raising the first stage's gain made the input peak again.
 With bleed sources taking 12 of the 20 uA from narrower diodes, the gain from the reference to the
@@ -215,17 +224,27 @@ to the input through something other than the first stage. Every tail mirrors ib
 moves all three stages together. A 1 pF MIM capacitor on ib brought the ff_hot figure from 152 to
 146 uV (second stage at 6 uA), lowered the peak, and made the bleed sources usable. The comparator
 now has regular-Vt bleed sources (xm5 and xm6, 10 uA each, 160 um2) beside low-Vt diodes of w=5,
-l=2, which take the first stage's gain from about 4 to about 8 at the same 40 uA tail. It reads
-131 uV (tt), 126 uV (ss_cold) and 147 uV (ff_hot) (``comparator_noise``, schematic). Running the
-second stage at 6 uA a side as well gives 126, 121 and 143 uV for 6 uA more supply current, which
-we did not take. The bleed reference costs 1 uA of supply current. The first stage's lower pole
-raises the coarse delay to 8.7 ns (tt), 8.6 ns (ss_cold) and 8.5 ns (ff_hot); the fine delay is
-12.6, 12.3 and 13.4 ns (``block_tdc_delay``, extracted core).
+l=2, which take the first stage's gain from about 4 to about 8 at the same 40 uA tail. With the
+select switch at twice the width it reads 134 uV (tt), 134 uV (ss_cold) and 148 uV (ff_hot)
+(``comparator_noise``, schematic); at four times the width it read 131, 126 and 147 uV. Running the
+second stage at 6 uA a side as well took 5 uV off every corner (four times the width) for 6 uA more
+supply current, which we did not take. The bleed reference costs 1 uA of supply current. The
+coarse delay is 6.0 ns (tt), 6.2 ns (ss_cold) and 6.0 ns (ff_hot) and the fine delay 12.0, 11.9 and
+12.5 ns (``block_tdc_delay``, extracted core); with the four-times switch on xc the coarse delay was
+8.5 to 8.7 ns.
+
+**Residue departure with the wider switch.** With the two-finger switch the residue departure is
+still 0.79 mV at tt and 0.54 mV at ff_hot, against 0.5 mV (``residue``, extracted core), with the
+first transfer the worst and the offsets of later transfers at -0.36 and -1.69 mV. The lower
+coupling to the other pair did not bring it back, so the cause is not yet found; the departure has
+moved by up to 0.4 mV with the solver's settings before (Simulation), and a schematic-core run at
+tt would separate the drawn coupling from the switch itself. This row is open.
 
 **Offset after the gain change.** A 5 mV source in one gate moved the offset at the input by 1.2 mV
-for xm3 and for xm7, and 0.1 to 0.2 mV for xm9, xm11, xm13 and xm14, before the change. With the
-bleed sources these fall to 0.55 mV for xm3 and 0.65 mV for xm7, and the bleed source itself adds
-1.05 mV for its 0.5 mV sigma. Over 30 mismatch samples at tt the sigma is 1.12 mV and the worst is
+for xm3 and for xm7, and 0.15 to 0.4 mV for xm9, xm11, xm13 and xm14, before the change. With the
+bleed sources these fall to 0.55 mV for xm3 and 0.65 mV for xm7, and 0.1 mV for xm13 and xm14
+(``block_tdc_offset``, schematic). A 5 mV source in the bleed source's gate moves it by 1.05 mV, but
+the bleed source's threshold sigma is only about 0.5 mV. Over 30 mismatch samples at tt the sigma is 1.12 mV and the worst is
 3.18 mV (sample 22, the only one over 3 mV) (``block_tdc_offset``, schematic), against 4.4 mV
 before. The row is still missed by 0.18 mV. An intermediate version with xm7 and xm8 at l=0.45 was
 worse (sigma 1.97 mV, 4.73 mV worst): the kit's low-Vt PMOS bin from 0.35 to 0.5 um has a smaller
@@ -330,7 +349,7 @@ With it the comparator reads 209 uV (tt), 343 uV (ss_cold) and 147 uV (ff_hot) a
 capacitive source each account for part of the rise; the switch is weakest at ss_cold. The
 first-stage change in *Miller peaking at the floating input* (Comparators) brings this to 161, 174
 and 169 uV. The wider select switch and the gain change in *Select switch noise* and *First-stage
-gain and the shared bias* (Comparators) bring it to 131, 126 and 147 uV.
+gain and the shared bias* (Comparators) bring it to 134, 134 and 148 uV.
 
 **Threshold comparator offset.** Over 30 mismatch samples at tt the static offset has a sigma of
 1.8 mV and reaches 4.4 mV (``block_tdc_offset``), which is about 14 mV at vout. That is most of the
