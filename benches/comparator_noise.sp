@@ -41,8 +41,8 @@ rvout vcm vout 1e9 noisy=0
 * estimates of xa and xc
 * The switch resistance damps a resonance near 45 MHz between the summing-node capacitance and
 * the comparator's input, whose pair acts as a source follower into the tail node.
-xsel_n cmp_in avdd sum 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsel_p cmp_in 0 sum avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.58 as=0.29 pd=5.16 ps=2.58
+xsel_n cmp_in avdd sum 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsel_p cmp_in 0 sum avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtop_n sum 0 vcm 0 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xtop_p sum avdd vcm avdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 cw_sum sum 0 15f

@@ -207,12 +207,11 @@ width, the taller rows of column 1 raised the summing-node buses under the other
 tracks: xa to b2b went from 0.16 to 0.26 fF, xb to b2a from 0.16 to 0.24 fF and xc to b1b from 0.12
 to 0.29 fF. The residue departure grew from 0.40 to 0.64 mV at tt with the old comparator and to
 0.67 mV (tt) and 0.51 mV (ss_cold) with the new one (``residue``, extracted core), mostly in the first
-transfer and in A to B, as in *Memory between the pairs* (Layout). The select switches are now twice
-the bit selects' width, with 1 um NMOS and a two-finger 2 um PMOS whose rows are barely taller than
-before; the PMOS of pair A has xa on its middle strip, so its stub stays below the b2b track. This
-gives xa to b2b 0.17 fF, xb to b2a 0.23 fF and xc to b1b 0.20 fF. The core passes DRC, LVS and its
-own rows on its extraction (``signoff run`` on the core alone: load path 1486 Ohm at ss_cold, C2/C1
-within 0.15 %).
+transfer and in A to B, as in *Memory between the pairs* (Layout). Twice the bit selects' width, with 1 um NMOS
+and a two-finger 2 um PMOS whose rows are barely taller than before (the PMOS of pair A with xa on
+its middle strip, so its stub stays below the b2b track), gave xa to b2b 0.17 fF, xb to b2a 0.23 fF
+and xc to b1b 0.20 fF, and passed DRC, LVS and the core's own rows (``signoff run`` on the core
+alone: load path 1486 Ohm at ss_cold, C2/C1 within 0.15 %).
 
 **First-stage gain and the shared bias.** Raising the first stage's gain made the input peak again.
 With bleed sources taking 12 of the 20 uA from narrower diodes, the gain from the reference to the
@@ -225,20 +224,21 @@ moves all three stages together. A 1 pF MIM capacitor on ib brought the ff_hot f
 146 uV (second stage at 6 uA), lowered the peak, and made the bleed sources usable. The comparator
 now has regular-Vt bleed sources (xm5 and xm6, 10 uA each, 160 um2) beside low-Vt diodes of w=5,
 l=2, which take the first stage's gain from about 4 to about 8 at the same 40 uA tail. With the
-select switch at twice the width it reads 134 uV (tt), 134 uV (ss_cold) and 148 uV (ff_hot)
-(``comparator_noise``, schematic); at four times the width it read 131, 126 and 147 uV. Running the
-second stage at 6 uA a side as well took 5 uV off every corner (four times the width) for 6 uA more
-supply current, which we did not take. The bleed reference costs 1 uA of supply current. The
-coarse delay is 6.0 ns (tt), 6.2 ns (ss_cold) and 6.0 ns (ff_hot) and the fine delay 12.0, 11.9 and
-12.5 ns (``block_tdc_delay``, extracted core); with the four-times switch on xc the coarse delay was
-8.5 to 8.7 ns.
+select switch at twice the width (two-finger PMOS, below) it read 134 uV (tt), 134 uV (ss_cold) and
+148 uV (ff_hot), and with the switch as before 140, 143 and 151 uV (``comparator_noise``,
+schematic). The second stage now runs at 6 uA a side (xmb4 at 12 units, xm9 and xm10 twice as wide
+at the same density), which with the former select switch gives 136 uV (tt), 138 uV (ss_cold) and
+147 uV (ff_hot). The second stage costs 6 uA of supply current and the bleed reference 1 uA. The
+coarse delay is 7.8 ns (tt), 7.8 ns (ss_cold) and 7.9 ns (ff_hot) and the fine delay 11.6, 11.3 and
+12.5 ns (``block_tdc_delay``, extracted core).
 
-**Residue departure with the wider switch.** With the two-finger switch the residue departure is
-still 0.79 mV at tt and 0.54 mV at ff_hot, against 0.5 mV (``residue``, extracted core), with the
-first transfer the worst and the offsets of later transfers at -0.36 and -1.69 mV. The lower
-coupling to the other pair did not bring it back, so the cause is not yet found; the departure has
-moved by up to 0.4 mV with the solver's settings before (Simulation), and a schematic-core run at
-tt would separate the drawn coupling from the switch itself. This row is open.
+**Residue departure with the wider switch.** With the two-finger switch at twice the width, the
+residue departure was 0.79 mV at tt and 0.54 mV at ff_hot, against 0.5 mV (``residue``, extracted
+core), with the first transfer the worst and the offsets of later transfers at -0.36 and -1.69 mV.
+The lower coupling to the other pair did not bring it back, so the cause is not found; the departure
+has moved by up to 0.4 mV with the solver's settings before (Simulation), and a schematic-core run
+at tt would separate the drawn coupling from the switch itself. The core therefore keeps its former
+select switch, and the noise row is met by the comparator alone.
 
 **Offset after the gain change.** A 5 mV source in one gate moved the offset at the input by 1.2 mV
 for xm3 and for xm7, and 0.15 to 0.4 mV for xm9, xm11, xm13 and xm14, before the change. With the
@@ -349,7 +349,8 @@ With it the comparator reads 209 uV (tt), 343 uV (ss_cold) and 147 uV (ff_hot) a
 capacitive source each account for part of the rise; the switch is weakest at ss_cold. The
 first-stage change in *Miller peaking at the floating input* (Comparators) brings this to 161, 174
 and 169 uV. The wider select switch and the gain change in *Select switch noise* and *First-stage
-gain and the shared bias* (Comparators) bring it to 134, 134 and 148 uV.
+gain and the shared bias* (Comparators) bring it to 136, 138 and 147 uV with the former select
+switch.
 
 **Threshold comparator offset.** Over 30 mismatch samples at tt the static offset has a sigma of
 1.8 mV and reaches 4.4 mV (``block_tdc_offset``), which is about 14 mV at vout. That is most of the

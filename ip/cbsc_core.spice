@@ -78,14 +78,10 @@ xcm_bp b2b gvcm_b_p vcm avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.7
 xrn_bn b2b grefn_b vrefn avss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.6 kOhm at 0.4 V, ss_cold
 
 * comparator input select
-* Twice the bit selects' width, because its thermal noise on the comparator's input capacitance
-* was the largest part of the comparator's noise from outside the comparator. The PMOS halves have
-* two fingers, which keeps the rows of column 1 close to where they were: taller rows put the
-* summing-node buses under the other pair's bottom-plate tracks.
-xcmp_an xc gcmp_a xa avss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the former resistance
-xcmp_ap xc gcmp_a_p xa avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.58 as=0.29 pd=5.16 ps=2.58
-xcmp_bn xc gcmp_b xb avss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the former resistance
-xcmp_bp xc gcmp_b_p xb avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xcmp_an xc gcmp_a xa avss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ signal only, small kick
+xcmp_ap xc gcmp_a_p xa avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmp_bn xc gcmp_b xb avss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ signal only, small kick
+xcmp_bp xc gcmp_b_p xb avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit comparator input select
 xbit_in bc gbit_vin vin avss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ signal only, small kick

@@ -6,7 +6,7 @@ xmb0 ib ib avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.5
 xmb1 tail1 ib avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 40 uA tail
 xmb2 pbias ib avss avss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1 uA into the PMOS reference
 xmb3 pbias pbias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1 uA reference
-xmb4 tail2 pbias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 6 uA
+xmb4 tail2 pbias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 12 uA, halves the second stage's noise power
 xmb5 tail3 ib avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4 uA
 xmb6 pbleed ib avss avss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1 uA into the bleed reference
 xmb7 pbleed pbleed avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit of the bleed sources
@@ -28,10 +28,10 @@ xm5 stage1_p pbleed avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 m=10 mult=10 
 xm6 stage1_m pbleed avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched to xm5
 
 * second stage
-xm7 stage2_p stage1_p tail2 tail2 sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 3 uA, weak inversion
+xm7 stage2_p stage1_p tail2 tail2 sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 6 uA, weak inversion
 xm8 stage2_m stage1_m tail2 tail2 sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm9 stage2_p stage2_p avss avss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long diode, gain 3.5
-xm10 stage2_m stage2_m avss avss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm9 stage2_p stage2_p avss avss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=4 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ long diode, gain 3.5, 6 uA at the former density
+xm10 stage2_m stage2_m avss avss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=4 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * third stage
 xm11 mirror stage2_m tail3 avss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2 uA

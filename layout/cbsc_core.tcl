@@ -176,10 +176,10 @@ foreach {group nets} $groups {
 set col1 {
     {XTOP_AN nfet_01v8_lvt 1.5 0.15 1 gtop_a   {xa vcm}}
     {XTOP_AP pfet_01v8_lvt 3   0.35 1 gtop_a_p {xa vcm}}
-    {XCMP_AN nfet_01v8_lvt 1   0.15 1 gcmp_a   {xa xc}}
-    {XCMP_AP pfet_01v8_lvt 1   0.35 2 gcmp_a_p {xc xa}}
-    {XCMP_BN nfet_01v8_lvt 1   0.15 1 gcmp_b   {xb xc}}
-    {XCMP_BP pfet_01v8_lvt 1   0.35 2 gcmp_b_p {xb xc}}
+    {XCMP_AN nfet_01v8_lvt 0.5 0.15 1 gcmp_a   {xa xc}}
+    {XCMP_AP pfet_01v8_lvt 1   0.35 1 gcmp_a_p {xa xc}}
+    {XCMP_BN nfet_01v8_lvt 0.5 0.15 1 gcmp_b   {xb xc}}
+    {XCMP_BP pfet_01v8_lvt 1   0.35 1 gcmp_b_p {xb xc}}
     {XTOP_BN nfet_01v8_lvt 1.5 0.15 1 gtop_b   {xb vcm}}
     {XTOP_BP pfet_01v8_lvt 3   0.35 1 gtop_b_p {xb vcm}}
     {XBIT_IN nfet_01v8_lvt 0.5 0.15 1 gbit_vin   {bc vin}}
