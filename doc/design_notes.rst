@@ -244,9 +244,10 @@ select switch, and the noise row is met by the comparator alone.
 for xm3 and for xm7, and 0.15 to 0.4 mV for xm9, xm11, xm13 and xm14, before the change. With the
 bleed sources these fall to 0.55 mV for xm3 and 0.65 mV for xm7, and 0.1 mV for xm13 and xm14
 (``block_tdc_offset``, schematic). A 5 mV source in the bleed source's gate moves it by 1.05 mV, but
-the bleed source's threshold sigma is only about 0.5 mV. Over 30 mismatch samples at tt the sigma is 1.12 mV and the worst is
-3.18 mV (sample 22, the only one over 3 mV) (``block_tdc_offset``, schematic), against 4.4 mV
-before. The row is still missed by 0.18 mV. An intermediate version with xm7 and xm8 at l=0.45 was
+the bleed source's threshold sigma is only about 0.5 mV. Over 30 mismatch samples at tt the sigma
+is 1.12 mV and the worst is 3.18 mV (sample 22, the only one over 3 mV) (``block_tdc_offset``, schematic), against 4.4 mV
+before, with the second stage still at 3 uA a side; the version with the second stage at 6 uA has
+the same sensitivities and was not sampled. The row is still missed by 0.18 mV. An intermediate version with xm7 and xm8 at l=0.45 was
 worse (sigma 1.97 mV, 4.73 mV worst): the kit's low-Vt PMOS bin from 0.35 to 0.5 um has a smaller
 threshold term but a four times larger oxide-thickness term. The next step is a lower diode current
 for more gain, now that the bias no longer peaks, or a second stage of regular-Vt or NMOS devices.
