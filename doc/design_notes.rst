@@ -247,6 +247,72 @@ The second and third stages run at 3 and 2 uA a side, and larger gates on their 
 restoring xm11 to xm15 alone brought the coarse delay back to 8.0 ns at tt. The offset fix therefore
 needs more gain ahead of those stages rather than larger devices in them.
 
+**Select switch noise.** The comparator select switch in the core (0.5 um NMOS, 1 um PMOS) was the
+largest noise source outside the comparator, 83 uV of 174 uV at ss_cold. Widening the bench's copy of
+it, with the comparator of the entry above, gave the following (``comparator_noise``, schematic):
+
+=======================  ======  =======  ======
+Select switch width      tt      ss_cold  ff_hot
+=======================  ======  =======  ======
+1x (0.5 um and 1 um)     161     174      169
+2x                       152     155      165
+4x                       148     144      164
+6x                       147     141      163
+=======================  ======  =======  ======
+
+The switch hardly moved ff_hot: there the split gave 86 and 74 uV for the input pair and 95 uV for
+the second stage (xm7 to xm10) together, because the first stage gains only 4.
+
+**Select switch and the other pair's plates.** With the select switches drawn at four times the
+width, the taller rows of column 1 raised the summing-node buses under the other pair's bottom-plate
+tracks: xa to b2b went from 0.16 to 0.26 fF, xb to b2a from 0.16 to 0.24 fF and xc to b1b from 0.12
+to 0.29 fF. The residue departure grew from 0.40 to 0.64 mV at tt with the old comparator and to
+0.67 mV (tt) and 0.51 mV (ss_cold) with the new one (``residue``, extracted core), mostly in the first
+transfer and in A to B, as in *Memory between the pairs* (Layout). Twice the bit selects' width, with 1 um NMOS
+and a two-finger 2 um PMOS whose rows are barely taller than before (the PMOS of pair A with xa on
+its middle strip, so its stub stays below the b2b track), gave xa to b2b 0.17 fF, xb to b2a 0.23 fF
+and xc to b1b 0.20 fF, and passed DRC, LVS and the core's own rows (``signoff run`` on the core
+alone: load path 1486 Ohm at ss_cold, C2/C1 within 0.15 %).
+
+**First-stage gain and the shared bias.** Raising the first stage's gain made the input peak again.
+With bleed sources taking 12 of the 20 uA from narrower diodes, the gain from the reference to the
+comparator input rose to 0.55 near 56 MHz and tt read 748 uV; with 8 uA it read 156, 142 and 162 uV
+(tt, ss_cold, ff_hot). Cascoding the input pair, with its gates on a diode above the tail, left the
+peak where it was (151, 150 and 168 uV). A wider xm7 and xm8 (w=32) or a larger third-stage mirror
+(xm13 to xm15 at w=2, l=1) each put a new peak of 0.9 to 1.0 near 28 MHz, so these nodes are coupled
+to the input through something other than the first stage. Every tail mirrors ib, and a swing on ib
+moves all three stages together. A 1 pF MIM capacitor on ib brought the ff_hot figure from 152 to
+146 uV (second stage at 6 uA), lowered the peak, and made the bleed sources usable. The comparator
+now has regular-Vt bleed sources (xm5 and xm6, 10 uA each, 160 um2) beside low-Vt diodes of w=5,
+l=2, which take the first stage's gain from about 4 to about 8 at the same 40 uA tail. With the
+select switch at twice the width (two-finger PMOS, below) it read 134 uV (tt), 134 uV (ss_cold) and
+148 uV (ff_hot), and with the switch as before 140, 143 and 151 uV (``comparator_noise``,
+schematic). The second stage now runs at 6 uA a side (xmb4 at 12 units, xm9 and xm10 twice as wide
+at the same density), which with the former select switch gives 136 uV (tt), 138 uV (ss_cold) and
+147 uV (ff_hot). The second stage costs 6 uA of supply current and the bleed reference 1 uA. The
+coarse delay is 7.8 ns (tt), 7.8 ns (ss_cold) and 7.9 ns (ff_hot) and the fine delay 11.6, 11.3 and
+12.5 ns (``block_tdc_delay``, extracted core).
+
+**Residue departure with the wider switch.** With the two-finger switch at twice the width, the
+residue departure was 0.79 mV at tt and 0.54 mV at ff_hot, against 0.5 mV (``residue``, extracted
+core), with the first transfer the worst and the offsets of later transfers at -0.36 and -1.69 mV.
+The lower coupling to the other pair did not bring it back, so the cause is not found; the departure
+has moved by up to 0.4 mV with the solver's settings before (Simulation), and a schematic-core run
+at tt would separate the drawn coupling from the switch itself. The core therefore keeps its former
+select switch, and the noise row is met by the comparator alone.
+
+**Offset after the gain change.** A 5 mV source in one gate moved the offset at the input by 1.2 mV
+for xm3 and for xm7, and 0.15 to 0.4 mV for xm9, xm11, xm13 and xm14, before the change. With the
+bleed sources these fall to 0.55 mV for xm3 and 0.65 mV for xm7, and 0.1 mV for xm13 and xm14
+(``block_tdc_offset``, schematic). A 5 mV source in the bleed source's gate moves it by 1.05 mV, but
+the bleed source's threshold sigma is only about 0.5 mV. Over 30 mismatch samples at tt the sigma
+is 1.12 mV and the worst is 3.18 mV (sample 22, the only one over 3 mV) (``block_tdc_offset``, schematic), against 4.4 mV
+before, with the second stage still at 3 uA a side; the version with the second stage at 6 uA has
+the same sensitivities and was not sampled. The row is still missed by 0.18 mV. An intermediate version with xm7 and xm8 at l=0.45 was
+worse (sigma 1.97 mV, 4.73 mV worst): the kit's low-Vt PMOS bin from 0.35 to 0.5 um has a smaller
+threshold term but a four times larger oxide-thickness term. The next step is a lower diode current
+for more gain, now that the bias no longer peaks, or a second stage of regular-Vt or NMOS devices.
+
 **Bit comparator kickback.** A fast tail kicked about 3 fC into the 10 kOhm reference and decided
 wrongly by tens of mV; a weak tail fixed it. An SR latch whose NAND gates loaded the latch nodes
 unequally made the offset depend on the previous decision; equal inverters in front of a NOR latch
@@ -369,13 +435,16 @@ With it the comparator reads 209 uV (tt), 343 uV (ss_cold) and 147 uV (ff_hot) a
 170 uV and a noisy one 201 uV, so the switch's thermal noise and the comparator's response to a
 capacitive source each account for part of the rise; the switch is weakest at ss_cold. The
 first-stage change in *Miller peaking at the floating input* (Comparators) brings this to 161, 174
-and 169 uV; the row is still open.
+and 169 uV. The wider select switch and the gain change in *Select switch noise* and *First-stage
+gain and the shared bias* (Comparators) bring it to 136, 138 and 147 uV with the former select
+switch.
 
 **Threshold comparator offset.** Over 30 mismatch samples at tt the static offset has a sigma of
 1.8 mV and reaches 4.4 mV (``block_tdc_offset``), which is about 14 mV at vout. That is most of the
 20 mV of residue offset that once cost 20 codes. From the device areas we estimate about 1 mV from the
 input pair (42 um2 a device) and most of the rest from the 2.5 um2 PMOS diode loads. A simulated
-split for the present first stage is in *Offset and speed* (Comparators). Not fixed.
+split for the present first stage is in *Offset and speed* (Comparators). With the bleed sources the
+worst sample is 3.18 mV (*Offset after the gain change*); not fixed.
 
 **Coarse turn-on at 1.62 V and 85 C.** At fs_hot (1.62 V, 85 C) the coarse source took 101 ns to reach
 95 % of its current and 231 ns to reach 1.45 V (``block_ramps`` at the crossed corners). Its cascode gate
