@@ -133,15 +133,27 @@ and the comparator pointer (ptr_a, ptr_b) settles on B within one of them near 1
 top-plate latch set. The comparator then watches pair B, trips on the wrong pair, and S fires 13 ns into
 the fine ramp, about 70 mV early. The former design fails in the same transfer, so the merge did not
 cause it. With the schematic core both designs read 957 at ff_hot under Gear trtol 1 with KLU, so
-the extracted core's parasitics make the difference. The pointer latch likely needs the same
-treatment as the S latch (more charge on its nodes, or an enable next to the rail), which is still to
-do.
+the extracted core's parasitics make the difference. The pointer's nodes now carry 100 fF of MIM, as
+S does, in place of 25 fF. With the former coarse source and comparator, where the flip was found, the
+conversion then reads 957 at ff_hot under Gear trtol 1 with KLU (1023 with 25 fF). With the present
+design (16-unit coarse source, comparator with bleed sources, 100 fF on the pointer) it reads 959 at
+tt, 960 at ss_cold and 957 at ff_hot under both Gear trtol 0.5 with KLU and Gear trtol 1 with KLU
+(extracted core, 3.0 to 3.8 minutes of CPU a run with seven other runs beside it). Note that the
+present design without the larger pointer capacitors also read 957 under both settings at ff_hot, so
+the faster coarse ramp alone moved the long step away from the pointer's decision; the capacitors keep
+it from coming back.
 
 The timing rows now come from the staircase's own waveforms, which saves the two conversions a corner
 of the former timing bench. The supply-ripple bench runs its nine conversions as separate ngspice
 processes from reset, three at a time, because the controller's co-simulation does not restart; each
 pays about 3 s of netlist parsing and one idle clock, so merging them would save under 10 % and change
 what the row measures.
+
+**The bit-comparator bench.** Its 30 mismatch samples took 25 CPU minutes of the last clean-clone run,
+because vout stepped 2 mV a strobe across two 80 mV windows with a 1 ns maximum step (14,390 time
+points a sample). It now steps 4 mV a strobe with a 5 ns maximum step (6,091 points), which halves the
+cost. Three samples at tt read 13.1, 17.1 and 10.9 mV against 14.5, 18.5 and 11.5 mV before
+(``block_bit_comparator``), within the 2 mV of either bracket, against a 40 mV row.
 
 **The sign-off's CPU.** The clean-clone run of ``.ci/run`` with the extracted core in every converter
 bench took 33,977 s of user CPU (569 minutes) and 77 minutes on 8 cores. Each of the six staircase runs
@@ -468,7 +480,9 @@ Crossed corners
 (slow transistors with low R and C at 0 C and 1.62 V, fast transistors at 1.62 V and 85 C and at 1.98 V
 and 0 C, sf and fs at 1.62 V and at 0 C and 85 C, fast transistors with high R and C) and writes the
 record *Crossed corners* beside these notes. The coarse turn-on failure above was found there. On the
-last run, with the 16-unit coarse source, the coarse rise takes 81 to 109 ns (worst at sf_cold, 171 ns
-with 10 units) and the turn-on at most 4.5 ns (fs_cold). The comparator noise (137 to 197 uV, worst at
-sf_hot) misses its row as it does at the specification's corners, and every other row is met. That run
-took about 530 s of CPU (9 minutes on one worker).
+last run, with the 16-unit coarse source and the comparator with bleed sources, the coarse rise takes
+81 to 109 ns (worst at sf_cold, 171 ns with 10 units) and the turn-on at most 4.5 ns (fs_cold). The
+comparator noise misses its row at the three hot corners with the low supply: 165 uV at sf_hot,
+162 uV at fs_hot and 154 uV at ff_hot_low_vdd, against 120 to 144 uV at the other five. At the
+specification's corners it is met (136 to 147 uV), so these three cases stand in the pending list
+as a row of our own. Every other row is met. That run took 438 s of CPU (4 minutes on two workers).

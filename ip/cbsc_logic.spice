@@ -227,8 +227,10 @@ xhold_c1 c1 avss sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 50 fF, more delays the co
 xhold_c1_b c1_b avss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xhold_s s avss sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 100 fF
 xhold_s_b s_b avss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xhold_ptr_a ptr_a avss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5  $ 25 fF
-xhold_ptr_b ptr_b avss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+* The comparator pointer settled on the wrong pair in one 5 ns step at ff_hot with 25 fF (extracted
+* core, trtol 1 with KLU); 100 fF holds it too.
+xhold_ptr_a ptr_a avss sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 100 fF
+xhold_ptr_b ptr_b avss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xhold_low_q low_q avss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xhold_low_qb low_qb avss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 

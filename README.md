@@ -11,9 +11,9 @@ correction.
 ```
  vin ──► cbsc_core (pairs A and B, 4 x 100 fF MIM each capacitor) ◄── vrefp vcm vrefn
              │ summing node (xa or xb, via xc)          │ vout
-             ▼                                          ├──◄ ramp_coarse (12 uA, on in E1)
+             ▼                                          ├──◄ ramp_coarse (19 uA, on in E1)
  vth ──► tdc_comparator ──► cbsc_logic ──► e1 e2        ├──◄ ramp_fine (0.5 uA, on in E2)
-             (50 uA)        │  preset, S, top-plate     ▼
+             (62 uA)        │  preset, S, top-plate     ▼
                             │  latches, strobe ──► bit_comparator x2 (vrp, vrn) ──► hi lo
  ibias ──► bias_mirror      ▼                                                        │
                      switch_drivers ◄── cbsc_ctrl (SystemVerilog, d_cosim) ◄─────────┘
