@@ -149,6 +149,14 @@ processes from reset, three at a time, because the controller's co-simulation do
 pays about 3 s of netlist parsing and one idle clock, so merging them would save under 10 % and change
 what the row measures.
 
+**A fine delay that cannot be read.** In the third mismatch sample at tt the threshold comparator's
+offset leads the fine ramp by more than the overshoot, so S fires about 2.5 ns before the summing node
+reaches vth in every transfer, and no transfer shows a fine crossing followed by the comparator's
+output. The staircase's measurement stopped there with an error and took the code figures of that
+run with it (clean-clone run, ``staircase`` at tt, sample 3, whose codes were all on the line). The
+timing figures are now reported one by one: a figure that no transfer shows is printed as missing, so
+its row reads as not measured wherever it is judged, and the code figures of the run stand.
+
 **The bit-comparator bench.** Its 30 mismatch samples took 25 CPU minutes of the last clean-clone run,
 because vout stepped 2 mV a strobe across two 80 mV windows with a 1 ns maximum step (14,390 time
 points a sample). It now steps 4 mV a strobe with a 5 ns maximum step (6,091 points), which halves the
@@ -324,6 +332,15 @@ the same sensitivities and was not sampled. The row is still missed by 0.18 mV. 
 worse (sigma 1.97 mV, 4.73 mV worst): the kit's low-Vt PMOS bin from 0.35 to 0.5 um has a smaller
 threshold term but a four times larger oxide-thickness term. The next step is a lower diode current
 for more gain, now that the bias no longer peaks, or a second stage of regular-Vt or NMOS devices.
+
+**A wider input pair.** With xm1 and xm2 at w=200 instead of 140 (60 um2 a device), the worst of
+the same 30 samples fell from 3.23 to 2.87 mV and the sigma from 1.12 to 1.03 mV (``block_tdc_offset``,
+tt, schematic), so the input pair gives only about 0.8 mV of the sigma and the diodes, bleed sources
+and second stage the rest. The larger gates slowed the coarse delay to 8.9 ns (tt), 9.6 ns (ss_cold)
+and 9.0 ns (ff_hot) against 10 ns, and the noise read 136, 135 and 148 uV (``block_tdc_delay``,
+``comparator_noise``, extracted core and schematic). That trades a 0.2 mV miss on our own offset row for
+margins of 0.4 ns and 2 uV on two others, one of them the specification's, so the pair stays at w=140
+and the offset row stays open.
 
 **Bit comparator kickback.** A fast tail kicked about 3 fC into the 10 kOhm reference and decided
 wrongly by tens of mV; a weak tail fixed it. An SR latch whose NAND gates loaded the latch nodes

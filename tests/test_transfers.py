@@ -104,3 +104,13 @@ def test_no_transfer_fails():
     waves[NODES["swap_b"]] = [0.0] * len(waves["time"])
     with pytest.raises(RecordError):
         analyse(waves, VDD)
+
+
+def test_comparator_ahead_of_the_fine_crossing_leaves_only_that_figure_out():
+    waves = two_transfers()
+    early = pulse((109, 390), (1106, 1490))
+    waves[NODES["cmp"]] = [pwl(early, t / NS) for t in waves["time"]]
+    result = figures(analyse(waves, VDD))
+    assert result["fine_delay_ns"] is None
+    assert result["coarse_delay_ns"] == pytest.approx(9, abs=0.5)
+    assert result["edge_to_s_margin_ns"] == pytest.approx(465, abs=0.5)
