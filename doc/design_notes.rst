@@ -164,10 +164,13 @@ cost. Three samples at tt read 13.1, 17.1 and 10.9 mV against 14.5, 18.5 and 11.
 (``block_bit_comparator``), within the 2 mV of either bracket, against a 40 mV row.
 
 **The sign-off's CPU.** The clean-clone run of ``.ci/run`` with the extracted core in every converter
-bench took 33,977 s of user CPU (569 minutes) and 77 minutes on 8 cores. Each of the six staircase runs
-(three corners and three mismatch samples) took about 45 CPU minutes, and they set the wall time.
-That is far over the 200 CPU minutes we aim at, and the cut is still to be made in the logic's and
-drivers' device count and switching events.
+bench took 33,977 s of user CPU (569 minutes) and 77 minutes on 8 cores before KLU and the merged
+stacks. With them, and with the halved bit-comparator bench, a clean-clone run of the present design
+took 20,967 s of user CPU and 130 s of system (352 minutes) and 50 minutes on 8 cores, with a few
+minutes of block runs of ours beside it. Each of the six staircase runs took about 32 minutes, the
+residue and over-range runs 17 to 19 minutes a corner, the ripple bench 14 to 16 minutes a corner
+and the supply current 9.5 minutes. That is still far over the 200 CPU minutes we aim at, and the
+cut that is left lies in the logic's and drivers' device count and switching chains.
 
 Stage
 -----
@@ -341,6 +344,14 @@ and 9.0 ns (ff_hot) against 10 ns, and the noise read 136, 135 and 148 uV (``blo
 ``comparator_noise``, extracted core and schematic). That trades a 0.2 mV miss on our own offset row for
 margins of 0.4 ns and 2 uV on two others, one of them the specification's, so the pair stays at w=140
 and the offset row stays open.
+
+**Edge-to-S margin after the gain change.** With the comparator's bleed sources and 6 uA second stage
+the staircase's fine phase (from the coarse decision to S) takes up to 347 ns at tt and 489 ns at
+ss_cold, against 297 and 369 ns with the former comparator and the same coarse source, so the margin
+from S to the next edge fell to 350 ns (tt) and 178 ns (ss_cold) against 100 ns (clean-clone run,
+``staircase``, extracted core). The converter's coarse delay rose from 6.2 to 7.6 ns at ss_cold,
+which at about 12 V/us accounts for some 17 mV more overshoot at vout, or 45 ns of fine ramp; the rest
+of the longer fine phase is not accounted for yet.
 
 **Bit comparator kickback.** A fast tail kicked about 3 fC into the 10 kOhm reference and decided
 wrongly by tens of mV; a weak tail fixed it. An SR latch whose NAND gates loaded the latch nodes

@@ -37,31 +37,31 @@ run schematic, because not every block is drawn. Rows marked missed are in `sign
 
 | Row | Limit | Result | Bench | Corners |
 |---|---|---|---|---|
-| Staircase at typical, worst of 8 codes after gain and offset | at most 1.5 LSB | 0 LSB nominal, 0.68 LSB worst of 3 mismatch samples | `staircase` | tt |
-| Staircase at every corner | at most 3 LSB | 0 (tt), 0 (ss_cold), 0.58 (ff_hot) LSB; inputs 0.4698 to 1.3448 V, codes 70 to 966 at tt | `staircase` | all three |
-| Residue linearity over a 1.0 V span, first and later transfers | at most 0.5 mV, extracted core | 0.40 (tt), 0.30 (ss_cold), 0.43 (ff_hot) mV | `residue` | all three |
-| Comparator input noise to 100 MHz, an estimate from .noise, driven through the summing node's capacitors and select switch | at most 150 uV rms | 161 (tt), 174 (ss_cold), 169 (ff_hot) uV rms, missed | `comparator_noise` | all three |
-| Code change with 20 mVpp, 1 MHz on avdd, 8 phases | at most 1 LSB rms | 0 (tt), 0.35 (ss_cold), 0 (ff_hot) LSB rms | `supply_ripple` | all three |
-| Mean analog supply current | at most 90 uA (stretch 60 uA) | 60.6 uA, over the stretch bound | `supply_current` | tt |
+| Staircase at typical, worst of 8 codes after gain and offset | at most 1.5 LSB | 0 LSB nominal, STAIR_SAMPLES | `staircase` | tt |
+| Staircase at every corner | at most 3 LSB | 0 (tt), 0.73 (ss_cold), 0.61 (ff_hot) LSB; inputs 0.4698 to 1.3448 V, codes 70 to 966 at tt | `staircase` | all three |
+| Residue linearity over a 1.0 V span, first and later transfers | at most 0.5 mV, extracted core | 0.43 (tt), 0.33 (ss_cold), 0.45 (ff_hot) mV | `residue` | all three |
+| Comparator input noise to 100 MHz, an estimate from .noise, driven through the summing node's capacitors and select switch | at most 150 uV rms | 136 (tt), 138 (ss_cold), 147 (ff_hot) uV rms | `comparator_noise` | all three |
+| Code change with 20 mVpp, 1 MHz on avdd, 8 phases | at most 1 LSB rms | 0.61 (tt), 0.50 (ss_cold), 0.35 (ff_hot) LSB rms | `supply_ripple` | all three |
+| Mean analog supply current | at most 90 uA (stretch 60 uA) | 67.5 uA, over the stretch bound | `supply_current` | tt |
 | Model SNDR, model agreement | at least 52 dB, at most 1 LSB | not built | | |
 | Controller bench, reset test, routing and slack | | not built | | |
-| Later conversions at a different input (own row) | at most 3 LSB | 0.33 LSB worst | `staircase` | all three |
-| Margin from S to the next edge (own row) | at least 100 ns | 441 (tt), 365 (ss_cold), 479 (ff_hot) ns | `staircase` | all three |
-| Preset start after the C2 reference switch closes (own row) | at least 0 ns | 0.52 ns worst | `staircase` | ff_hot |
+| Later conversions at a different input (own row) | at most 3 LSB | 0.73 LSB worst | `staircase` | all three |
+| Margin from S to the next edge (own row) | at least 100 ns | 350 (tt), 178 (ss_cold), 401 (ff_hot) ns | `staircase` | all three |
+| Preset start after the C2 reference switch closes (own row) | at least 0 ns | 0.59 ns worst | `staircase` | ff_hot |
 | Strobe after the load pair's top plate opens (own row) | at least 0 ns | 0.20 ns worst | `staircase` | ff_hot |
-| Lowest summing node of either pair during a preset (own row) | at least 0.1 V | 0.38 V worst | `staircase` | ss_cold |
-| Comparator delay in the converter, coarse and fine crossing (own rows) | at most 10 ns and 50 ns | 6.6 and 12.8 ns worst | `staircase` | all three |
-| Residue offset at vcm of later transfers (own row) | within 5 mV of zero | -0.90 (tt), -0.20 (ss_cold), -2.31 (ff_hot) mV | `residue` | all three |
+| Lowest summing node of either pair during a preset (own row) | at least 0.1 V | 0.39 V worst | `staircase` | ss_cold |
+| Comparator delay in the converter, coarse and fine crossing (own rows) | at most 10 ns and 50 ns | 8.3 and 12.7 ns worst | `staircase` | all three |
+| Residue offset at vcm of later transfers (own row) | within 5 mV of zero | -0.23 (tt), 0.28 (ss_cold), -1.50 (ff_hot) mV | `residue` | all three |
 | Over-range codes at 0.390, 0.400, 1.400, 1.410 V (own rows) | monotonic, 0 and 1023, no stall | met at every corner | `overrange` | all three |
 | C2/C1 of the worse pair, 30 mismatch samples (own row) | within 0.4 % of 1 | 0.24 % worst | `core_ratio` | tt |
 | Coarse ramp ceiling on the stage's load (own row) | at least 1.45 V | 1.62 V worst | `block_ramps` | ss_cold |
-| Coarse ramp turn-on after e1 (own row) | at most 10 ns | 1.7 ns worst | `block_ramps` | all three |
-| Coarse ramp from e1 to 1.45 V (own row) | at most 150 ns | 175 (tt), 204 (ss_cold), 149 (ff_hot) ns, missed | `block_ramps` | all three |
-| Fine ramp current spread over 0.4 to 1.4 V (own row) | at most 3 % | 2.8 % worst | `block_ramps` | ss_cold |
-| Comparator delay through pair A's capacitors, coarse and fine slope (own rows) | at most 10 ns and 50 ns | 6.2 ns and 12.5 ns worst | `block_tdc_delay` | all three |
-| Threshold comparator offset, 30 mismatch samples (own row) | at most 3 mV | 4.4 mV worst, missed | `block_tdc_offset` | tt |
-| Bit comparator offset, 30 mismatch samples (own row) | at most 40 mV | 24.5 mV worst | `block_bit_comparator` | tt |
-| Preset one-shot width (own rows) | 20 to 80 ns | 35.8 to 51.9 ns | `block_preset` | all three |
+| Coarse ramp turn-on after e1 (own row) | at most 10 ns | 2.3 ns worst | `block_ramps` | all three |
+| Coarse ramp from e1 to 1.45 V (own row) | at most 150 ns | 111 (tt), 129 (ss_cold), 94 (ff_hot) ns | `block_ramps` | all three |
+| Fine ramp current spread over 0.4 to 1.4 V (own row) | at most 3 % | 2.7 % worst | `block_ramps` | ss_cold |
+| Comparator delay through pair A's capacitors, coarse and fine slope (own rows) | at most 10 ns and 50 ns | 7.9 ns and 12.5 ns worst | `block_tdc_delay` | all three |
+| Threshold comparator offset, 30 mismatch samples (own row) | at most 3 mV | 3.23 mV worst (one sample over), missed | `block_tdc_offset` | tt |
+| Bit comparator offset, 30 mismatch samples (own row) | at most 40 mV | 25.1 mV worst | `block_bit_comparator` | tt |
+| Preset one-shot width (own rows) | 20 to 80 ns | 35.4 to 51.8 ns | `block_preset` | all three |
 
 The drawn core alone (`signoff run signoff/cbsc_core.toml`, extracted) passes DRC, LVS and its own
 rows: the load path from vout to a bottom plate is at most 1486 Ohm (ss_cold) against 1500 Ohm, and
@@ -89,8 +89,10 @@ picture below.
 ![cbsc_core layout](doc/cbsc_core_layout.png)
 
 Open items, with the reasons, are in `signoff/pending`, which CI prints. The Python model, the
-controller's own benches and flow, and the model and logic faults are not built yet; the comparator
-noise fault is built but cannot count until the noise row is met.
+controller's own benches and flow, and the model and logic faults are not built yet. The threshold
+comparator's offset over 30 mismatch samples misses our own 3 mV row by 0.23 mV, its noise misses the
+specification's row at three crossed corners (hot, 1.62 V), and the sign-off costs more CPU than it
+should.
 
 ## Tools
 
@@ -105,9 +107,9 @@ verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with d_co
 | `make check` | builds, runs the tests of the measurement scripts, then `signoff run` on every configuration in `signoff/` |
 | `make crossed` | runs the block benches at eight crossed corners (`corners/crossed.toml`, outside CI) and writes the record in `doc/crossed_corners.rst` |
 
-One conversion takes about 240 s of CPU at tt under Gear trtol 0.5. The clean-clone run of `.ci/run`
-took 77 minutes on 8 cores and 569 CPU minutes, far over the 200 we aim at (a staircase of eight
-conversions alone takes about 45 CPU minutes with the extracted core); the design notes (Simulation)
+One conversion takes about 204 s of CPU at tt (Gear trtol 0.5 with the KLU solver, extracted core).
+A clean-clone run of `.ci/run` took 50 minutes on 8 cores and 352 CPU minutes, far over the 200 we
+aim at (a staircase of eight conversions takes about 32 CPU minutes); the design notes (Simulation)
 give the profile, and the overrun is in `signoff/pending`.
 
 ## Ports
