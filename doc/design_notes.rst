@@ -165,11 +165,10 @@ cost. Three samples at tt read 13.1, 17.1 and 10.9 mV against 14.5, 18.5 and 11.
 
 **The sign-off's CPU.** The clean-clone run of ``.ci/run`` with the extracted core in every converter
 bench took 33,977 s of user CPU (569 minutes) and 77 minutes on 8 cores before KLU and the merged
-stacks. With them, and with the halved bit-comparator bench, a clean-clone run of the present design
-took 20,967 s of user CPU and 130 s of system (352 minutes) and 50 minutes on 8 cores, with a few
-minutes of block runs of ours beside it. Each of the six staircase runs took about 32 minutes, the
-residue and over-range runs 17 to 19 minutes a corner, the ripple bench 14 to 16 minutes a corner
-and the supply current 9.5 minutes. That is still far over the 200 CPU minutes we aim at, and the
+stacks. With them, and with the halved bit-comparator bench, the clean-clone run of the present design
+took 21,671 s of user CPU and 140 s of system (364 minutes) and 51 minutes on 8 cores. Each of the six staircase runs took 27 to 31 minutes, the
+residue 15 to 20 and the over-range 19 to 20 minutes a corner, the ripple bench 14 to 17 minutes a
+corner and the supply current 11 minutes (wall time of each run with the machine full). That is still far over the 200 CPU minutes we aim at, and the
 cut that is left lies in the logic's and drivers' device count and switching chains.
 
 Stage

@@ -120,7 +120,7 @@ through an ideal model of the converter. None broke a row at the time.
        to 100 fF of MIM. One conversion of 1.3375 V reads the same code under Gear trtol 0.5 and under
        Gear trtol 1 with KLU at tt, ss_cold and ff_hot (959, 960, 957), after the comparator pointer
        got 100 fF too. KLU and merged one-shot stacks took a conversion from 282 to 204 s of CPU, and a
-       clean-clone CI run from 569 to 352 CPU minutes, still over the 200 aimed at (design notes,
+       clean-clone CI run from 569 to 364 CPU minutes, still over the 200 aimed at (design notes,
        Simulation).
      - one conversion under two step settings (design notes); the CPU of the sign-off run (pending)
    * - The comparator noise bench drove the comparator from an ideal source and loaded it with an ideal

@@ -37,7 +37,7 @@ run schematic, because not every block is drawn. Rows marked missed are in `sign
 
 | Row | Limit | Result | Bench | Corners |
 |---|---|---|---|---|
-| Staircase at typical, worst of 8 codes after gain and offset | at most 1.5 LSB | 0 LSB nominal, STAIR_SAMPLES | `staircase` | tt |
+| Staircase at typical, worst of 8 codes after gain and offset | at most 1.5 LSB | 0 LSB nominal, 0.82 LSB worst of 3 mismatch samples | `staircase` | tt |
 | Staircase at every corner | at most 3 LSB | 0 (tt), 0.73 (ss_cold), 0.61 (ff_hot) LSB; inputs 0.4698 to 1.3448 V, codes 70 to 966 at tt | `staircase` | all three |
 | Residue linearity over a 1.0 V span, first and later transfers | at most 0.5 mV, extracted core | 0.43 (tt), 0.33 (ss_cold), 0.45 (ff_hot) mV | `residue` | all three |
 | Comparator input noise to 100 MHz, an estimate from .noise, driven through the summing node's capacitors and select switch | at most 150 uV rms | 136 (tt), 138 (ss_cold), 147 (ff_hot) uV rms | `comparator_noise` | all three |
@@ -108,8 +108,8 @@ verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with d_co
 | `make crossed` | runs the block benches at eight crossed corners (`corners/crossed.toml`, outside CI) and writes the record in `doc/crossed_corners.rst` |
 
 One conversion takes about 204 s of CPU at tt (Gear trtol 0.5 with the KLU solver, extracted core).
-A clean-clone run of `.ci/run` took 50 minutes on 8 cores and 352 CPU minutes, far over the 200 we
-aim at (a staircase of eight conversions takes about 32 CPU minutes); the design notes (Simulation)
+The clean-clone run of `.ci/run` took 51 minutes on 8 cores and 364 CPU minutes, far over the 200 we
+aim at (a staircase of eight conversions takes about 30 CPU minutes); the design notes (Simulation)
 give the profile, and the overrun is in `signoff/pending`.
 
 ## Ports
