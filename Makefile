@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-RTL := rtl/cbsc_ctrl.sv rtl/cosim/cbsc_ctrl_cosim.sv
+RTL := ip/cbsc_ctrl.sv benches/cbsc_ctrl_cosim.sv
 
 .PHONY: all convert layout setup test check crossed plots clean
 

@@ -2,7 +2,8 @@
 .param tclk={1/1.2e6}
 .param ripple_amp=0 ripple_delay=0 ripple_phase=0
 .csparam tclk={tclk}
-.include $ROOT/ip/cbsc_adc.spice
+.include $ROOT/ip/cbsc_stage.spice
+.include $ROOT/benches/cbsc_adc.spice
 .include $ROOT/benches/sources.spice
 .include $ROOT/benches/fixture.spice
 

@@ -3,7 +3,7 @@
 .param ripple_amp=0 ripple_delay=0 ripple_phase=0
 .csparam tclk={tclk}
 .csparam half={vdd/2}
-.include $ROOT/ip/cbsc_adc.spice
+.include $ROOT/ip/cbsc_stage.spice
 
 .include $ROOT/benches/sources.spice
 

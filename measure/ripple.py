@@ -37,6 +37,7 @@ def deck(header, netlist, top, amplitude, phase):
         f".include {netlist}",
         f".param tclk={TCLK!r}",
         f".param ripple_amp={amplitude} ripple_delay={TCLK!r} ripple_phase={phase}",
+        f".include {os.path.join(ROOT, 'ip', 'cbsc_stage.spice')}",
         f".include {top}",
         f".include {os.path.join(ROOT, 'benches', 'sources.spice')}",
         f".include {os.path.join(ROOT, 'benches', 'fixture.spice')}",
@@ -79,7 +80,7 @@ def main():
     netlist = environment("SIGNOFF_NETLIST")
 
     # ngspice lowers the case of the controller's path, so each run links it under a plain name
-    with open(os.path.join(ROOT, "ip", "cbsc_adc.spice")) as source:
+    with open(os.path.join(ROOT, "benches", "cbsc_adc.spice")) as source:
         top_text = source.read().replace("$ROOT/build/cbsc_ctrl.vvp", CONTROLLER)
     top = os.path.join(folder, "cbsc_adc.spice")
     with open(top, "w") as handle:

@@ -129,11 +129,10 @@ give the profile, and the overrun is in `signoff/pending`.
 
 | Folder | Contents |
 |---|---|
-| `ip/` | one SPICE subcircuit a block, and the top netlist `cbsc_adc.spice` that wires them to the controller |
-| `rtl/` | the controller `cbsc_ctrl.sv` and the d_cosim wrapper |
+| `ip/` | the deliverable: one SPICE subcircuit a block, the analog macro `cbsc_stage.spice` that wires them, and the controller `cbsc_ctrl.sv` |
 | `layout/` | the Magic script that draws `cbsc_core` |
 | `corners/` | the crossed-corner configuration of the block benches (outside CI) |
-| `benches/` | ngspice decks of the sign-off rows |
+| `benches/` | ngspice decks of the sign-off rows, and the harness they share: `cbsc_adc.spice` (the stage wired to the controller through d_cosim bridges) and the d_cosim wrapper `cbsc_ctrl_cosim.sv` |
 | `measure/` | code reading, line fits and waveform timing used by the benches, with tests in `tests/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review and design notes |
