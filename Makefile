@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := ip/cbsc_ctrl.sv benches/cbsc_ctrl_cosim.sv
 
-.PHONY: all convert layout setup test check crossed plots clean
+.PHONY: all convert layout setup test check crossed model-records plots clean
 
 all: build/cbsc_ctrl.vvp
 
@@ -24,6 +24,8 @@ convert: all
 setup:
 	$(PYTHON) -c "import pytest" 2>/dev/null || \
 		$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest
+	$(PYTHON) -c "import numpy" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -40,6 +42,13 @@ CROSSED_BENCHES := block_ramps block_tdc_offset block_tdc_delay block_bit_compar
 crossed:
 	-signoff sim corners/crossed.toml $(CROSSED_BENCHES) -j 2 --out build/crossed
 	$(PYTHON) -m measure.crossed build/crossed corners/crossed.toml doc/crossed_corners.rst
+
+# long model records from the model bench's measurement sets of the last sign-off run: a missing or
+# unreadable set still writes its corner's record
+MODEL_RUNS ?= build/signoff/cbsc_adc
+
+model-records: setup
+	$(PYTHON) -m model.records $(MODEL_RUNS) --out doc/records
 
 # datasheet plots from the last sign-off run (needs matplotlib)
 plots:

@@ -1,0 +1,395 @@
+import copy
+import dataclasses
+import json
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from model.cbsc_model import (MeasurementError, Parameters, Transfer, code_of, convert, digits_of, sndr_over_seeds,
+                              staircase_codes, transfer)
+from model.spectrum import analyse, prime_cycles, sine_record
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LSB = 1.0 / 1024
+VCM = 0.9
+
+
+def measurements(name="measurements_tt.json"):
+    with open(os.path.join(CASES, name)) as handle:
+        return json.load(handle)
+
+
+def nominal():
+    return Parameters.from_measurements(measurements())
+
+
+def ideal(gain=2.0, step=0.5, **changes):
+    """Exact gain and steps, no offset, overshoot, noise or mismatch."""
+    terms = {pair: Transfer(pair, gain - 1.0, 0.0, -step, step) for pair in "ab"}
+    settings = dict(first=terms["a"], b_to_a=terms["b"], a_to_b=terms["a"], fixed_delay_s=0.0,
+                    integrating_delay_s=0.0, comparator_noise_v=0.0, temperature_k=0.0)
+    settings.update(changes)
+    return dataclasses.replace(nominal(), **settings)
+
+
+def ideal_quantiser(vin):
+    return np.clip(np.floor(1024 * (vin - VCM + 0.5)), 0, 1023)
+
+
+def ramp(points=20001):
+    return np.linspace(0.45, 1.35, points)
+
+
+# controller correction and over-range
+
+def test_correction_of_known_digits():
+    assert code_of([1] * 10) == 1023
+    assert code_of([-1] * 10) == 0
+    assert code_of([0] * 10) == 512
+    assert code_of([1, -1] + [0] * 8) == 640
+    assert code_of([-1, 1] + [0] * 8) == 384
+    assert code_of([0] * 9 + [1]) == 512
+    assert code_of([0] * 9 + [-1]) == 511
+
+
+def test_known_codes_of_an_ideal_converter():
+    codes = staircase_codes(ideal(), [1.3375, 0.4, 1.4, 0.9])
+    assert codes == [960, 0, 1023, 512]
+
+
+def test_ideal_converter_is_a_uniform_quantiser():
+    vin = np.linspace(0.4, 1.4, 64 * 1024 + 1)
+    codes = convert(ideal(), vin)
+    edges = vin[1:][np.diff(codes) > 0]
+    assert len(edges) == 1023
+    assert np.diff(edges) / LSB == pytest.approx(1.0, abs=0.02)
+
+
+def test_over_range_clips_monotonically():
+    codes = staircase_codes(nominal(), [0.390, 0.400, 1.400, 1.410, 1.6, 0.2])
+    assert codes == [0, 0, 1023, 1023, 1023, 0]
+    sweep = convert(nominal(), np.linspace(0.3, 1.5, 5001))
+    assert np.all(np.diff(sweep) >= 0)
+
+
+def test_status_line_forces_plus_one():
+    """With the hi comparator disabled, 1.41 V takes digit 1 as 0, so r1 = 1.02 V lies above the coarse
+    ceiling. Every later transfer then times out and the status line gives +1: D = 1024 + 511, code 767."""
+    parameters = dataclasses.replace(ideal(), bit_offset_hi_v=1.0)
+    assert staircase_codes(parameters, [1.41]) == [767]
+
+
+# residue lines and their split
+
+@pytest.mark.parametrize("kind", ["first", "b_to_a", "a_to_b"])
+@pytest.mark.parametrize("digit", [-1, 0, 1])
+def test_model_gives_the_measured_line_back(kind, digit):
+    data = measurements()
+    data["comparator"]["fine_delay_s"] = 40e-9
+    data["residue"][kind]["gain"] = 2.01
+    data["residue"]["a_to_b"]["intercept_v"]["1"] = -0.497
+    parameters = Parameters.from_measurements(data)
+    lines = data["residue"]["a_to_b" if kind == "first" and digit else kind]["intercept_v"]
+    start = np.linspace(-0.24, 0.24, 25) + 0.25 * digit
+    _, held = transfer(parameters, kind, start, np.full_like(start, digit))
+    gain, intercept = np.polyfit(start, held, 1)
+    expected = lines[str(digit)] - (lines["0"] - data["residue"][kind]["intercept_v"]["0"])
+    assert gain == pytest.approx(data["residue"][kind]["gain"], abs=2e-5)
+    assert intercept == pytest.approx(expected, abs=2e-6)
+
+
+def test_overshoot_departs_from_the_line_only_by_its_curvature():
+    data = measurements()
+    data["ramps"].update(fine_slope_min_v_per_s=0.3e6, fine_slope_max_v_per_s=0.6e6, fine_slope_v_per_s=0.45e6)
+    data["comparator"].update(coarse_delay_s=0.0, fine_delay_s=50e-9)
+    parameters = Parameters.from_measurements(data)
+    start = np.linspace(-0.25, 0.25, 51)
+    _, held = transfer(parameters, "b_to_a", start, np.zeros_like(start))
+    departure = held - np.polyval(np.polyfit(start, held, 1), start)
+    # 0.3 to 0.6 V/us of slope under a fully integrating comparator: sqrt-shaped, about 0.2 mV of bow
+    assert 50e-6 < np.abs(departure).max() < 500e-6
+
+
+def test_profile_sets_the_slope_where_the_transfer_ends():
+    data = measurements()
+    data["ramps"]["fine_slope_profile_v_per_s"] = {"0.4": 0.5e6, "1.4": 0.3e6}
+    parameters = Parameters.from_measurements(data)
+    assert parameters.fine_slope_profile == ((0.4, 0.5e6), (1.4, 0.3e6))
+
+
+# spectrum and record
+
+def test_prime_cycles_near_a_tenth():
+    assert prime_cycles(2048) == 199
+    assert prime_cycles(16384) == 1637
+    assert math.gcd(prime_cycles(4096), 4096) == 1
+
+
+def test_spectrum_of_a_known_signal():
+    points, cycles = 4096, 409
+    n = np.arange(points)
+    tone = 1000 * np.sin(2 * np.pi * cycles * n / points)
+    third = 1.0 * np.sin(2 * np.pi * 3 * cycles * n / points)
+    white = np.random.default_rng(5).standard_normal(points)
+    figures = analyse(500 + tone + third + white, cycles)
+    signal = 1000 ** 2 / 2
+    assert figures["sfdr_db"] == pytest.approx(10 * math.log10(signal / 0.5), abs=0.5)
+    assert figures["snr_db"] == pytest.approx(10 * math.log10(signal / 1.0), abs=0.3)
+    assert figures["sndr_db"] == pytest.approx(10 * math.log10(signal / 1.5), abs=0.3)
+    assert figures["enob"] == pytest.approx((figures["sndr_db"] - 1.76) / 6.02)
+
+
+def test_spectrum_folds_harmonics_above_nyquist():
+    points, cycles = 2048, 409
+    n = np.arange(points)
+    folded = (3 * cycles) % points
+    folded = min(folded, points - folded)
+    record = 100 * np.sin(2 * np.pi * cycles * n / points) + np.sin(2 * np.pi * folded * n / points)
+    figures = analyse(record, cycles)
+    assert figures["snr_db"] > 200
+    assert figures["sndr_db"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_spectrum_refuses_a_bad_record():
+    with pytest.raises(ValueError):
+        analyse(np.zeros(2048), 199)
+    with pytest.raises(ValueError):
+        analyse(np.full(2048, np.nan), 199)
+    with pytest.raises(ValueError):
+        analyse(np.ones(2048), 1500)
+
+
+def test_record_is_coherent_at_minus_half_dbfs():
+    record = sine_record(2048, VCM)
+    assert record.cycles == 199
+    assert record.frequency_hz == pytest.approx(199 * 100e3 / 2048)
+    assert (record.vin.max() - record.vin.min()) / 2 == pytest.approx(0.5 * 10 ** (-0.5 / 20), rel=1e-4)
+    assert record.vin.mean() == pytest.approx(VCM, abs=1e-9)
+    with pytest.raises(ValueError):
+        sine_record(1024, VCM)
+
+
+def test_ideal_sndr_is_that_of_an_ideal_quantiser():
+    """Compared with an ideal uniform 10-bit quantiser of the same record (61.5 dB here). That one in
+    turn sits near 6.02 * 10 + 1.76 - 0.5 = 61.46 dB, the figure of a full-scale sine less 0.5 dB."""
+    record = sine_record(2048, VCM)
+    model = analyse(convert(ideal(), record.vin), record.cycles)["sndr_db"]
+    reference = analyse(ideal_quantiser(record.vin), record.cycles)["sndr_db"]
+    assert model == pytest.approx(reference, abs=0.3)
+    assert reference == pytest.approx(6.02 * 10 + 1.76 - 0.5, abs=0.3)
+
+
+def test_gain_of_1_99_costs_the_hand_figure():
+    """With a gain G = 2 (1 - e), e = 0.005, and steps of 0.5 V, the input follows from the digits as
+    x = sum(0.5 dk G^-k) + ..., and the correction's error works out to e (r0 + r1 / 2 + r2 / 4 + ...).
+    The r0 term is a gain, which costs nothing. For an input spread evenly over the range, r1 / 2 is
+    x - 0.25 d1, whose part not along x has a variance of 0.0625 * (0.75 - 0.2344^2 / 0.0833) = 0.0057 V2.
+    Later residues spread over about 0.5 V (0.052 V2), counting 1/16, 1/64 and so on: 0.0044 V2 in all.
+    So the distortion is e^2 * 0.0101 = 2.5e-7 V2 against q^2 = LSB^2 / 12 = 7.9e-8 V2, and the SNDR falls by
+    10 log10(1 + 3.2) = 6.2 dB. Twice the distortion power would cost 8.6 dB, half of it 4.1 dB.
+    """
+    record = sine_record(2048, VCM)
+    exact = analyse(convert(ideal(), record.vin), record.cycles)["sndr_db"]
+    low = analyse(convert(ideal(gain=1.99), record.vin), record.cycles)["sndr_db"]
+    assert exact - low == pytest.approx(6.2, abs=1.0)
+
+
+# each term on its own
+
+def test_offset_of_the_first_transfer_raises_codes_by_half_of_it():
+    vin = ramp()
+    base = convert(ideal(), vin).mean()
+    shifted = dataclasses.replace(ideal(), first=dataclasses.replace(ideal().first, offset_v=2e-3))
+    assert convert(shifted, vin).mean() - base == pytest.approx(1e-3 / LSB, abs=0.1)
+
+
+def test_offset_of_later_transfers_raises_codes():
+    """2 mV on transfers 2 to 9 reaches the input as 2 mV * (1/4 + 1/8 + ... + 1/512) = 0.996 mV."""
+    vin = ramp()
+    base = convert(ideal(), vin).mean()
+    later = {kind: dataclasses.replace(getattr(ideal(), kind), offset_v=2e-3) for kind in ("b_to_a", "a_to_b")}
+    assert convert(dataclasses.replace(ideal(), **later), vin).mean() - base == pytest.approx(0.996e-3 / LSB, abs=0.1)
+
+
+def test_overshoot_lowers_codes():
+    """0.43 V/us times 12 ns leaves every residue 5.16 mV low: 5.15 mV, 5.27 LSB, at the input."""
+    vin = ramp()
+    base = convert(ideal(), vin).mean()
+    late = dataclasses.replace(ideal(), fixed_delay_s=12e-9)
+    assert convert(late, vin).mean() - base == pytest.approx(-5.27, abs=0.15)
+
+
+def test_switch_drop_raises_codes():
+    vin = ramp()
+    base = convert(ideal(), vin).mean()
+    dropped = dataclasses.replace(ideal(), switch_drop_v=2e-3)
+    assert convert(dropped, vin).mean() - base == pytest.approx(2e-3 / LSB, abs=0.15)
+
+
+def noise_record(parameters, seed=3):
+    record = sine_record(16384, VCM)
+    codes = convert(parameters, record.vin, np.random.default_rng(seed))
+    return analyse(codes, record.cycles)["snr_db"]
+
+
+def expected_snr(extra_power):
+    record = sine_record(16384, VCM)
+    quantiser = analyse(ideal_quantiser(record.vin), record.cycles)["snr_db"]
+    signal = (record.amplitude_v / LSB) ** 2 / 2
+    quantisation = signal / 10 ** (quantiser / 10)
+    return 10 * math.log10(signal / (quantisation + extra_power / LSB ** 2))
+
+
+def test_comparator_noise_reaches_the_input_through_one_over_beta():
+    """136 uV over beta = 0.33 is 412 uV on each residue, and 412 / sqrt(3) = 238 uV at the input."""
+    noisy = dataclasses.replace(ideal(), comparator_noise_v=136e-6, beta=0.33)
+    referred = 136e-6 / 0.33 * math.sqrt(sum(4.0 ** -k for k in range(1, 10)))
+    assert noise_record(noisy) == pytest.approx(expected_snr(referred ** 2), abs=0.25)
+    assert noise_record(noisy) < noise_record(ideal()) - 1.0
+
+
+def test_kt_over_c_of_the_pairs():
+    """kT/C of 800 fF at 300 K is 72 uV, on the sample and on each residue: 72 uV * sqrt(4/3) at the input.
+    Taken at 3000 K to stand out of the record's own scatter."""
+    noisy = dataclasses.replace(ideal(), temperature_k=3000.0)
+    sampled = math.sqrt(1.380649e-23 * 3000.0 / 800e-15)
+    assert noise_record(noisy) == pytest.approx(expected_snr(sampled ** 2 * 4 / 3), abs=0.25)
+    assert noise_record(noisy) < noise_record(ideal())
+
+
+def test_kit_matching_of_a_unit_and_of_the_ratio():
+    parameters = nominal()
+    assert parameters.unit_sigma == pytest.approx(4.7e-3 / math.sqrt(50), rel=1e-6)
+    errors = np.array([parameters.with_mismatch(seed).ratio_error_a for seed in range(1, 801)])
+    assert errors.std() == pytest.approx(parameters.unit_sigma * math.sqrt(2 / 4), rel=0.1)
+
+
+def test_capacitor_mismatch_costs_sndr():
+    record = sine_record(2048, VCM)
+    base = analyse(convert(ideal(), record.vin), record.cycles)["sndr_db"]
+    coarse = dataclasses.replace(ideal(), unit_sigma=0.01)
+    worst = min(analyse(convert(coarse.with_mismatch(seed), record.vin), record.cycles)["sndr_db"]
+                for seed in range(1, 5))
+    assert worst < base - 1.0
+
+
+def test_mismatch_moves_gain_and_steps_of_its_own_pair():
+    drawn = dataclasses.replace(ideal(), ratio_error_a=0.01)
+    start = np.array([0.1])
+    _, a_held = transfer(drawn, "a_to_b", start, np.array([1]))
+    _, b_held = transfer(drawn, "b_to_a", start, np.array([1]))
+    assert a_held[0] == pytest.approx(2.01 * 0.1 - 0.505)
+    assert b_held[0] == pytest.approx(2.0 * 0.1 - 0.5)
+
+
+@pytest.mark.parametrize("hi, lo", [(0.1, -0.1), (-0.1, 0.1), (0.1, 0.1), (-0.1, -0.1), (0.12, -0.12)])
+def test_bit_comparator_offsets_inside_the_redundancy_cost_nothing(hi, lo):
+    """The first nine digits are corrected by the ones after them, so D may differ only in its last unit,
+    the tenth digit, which no transfer follows. That digit moves the code edges it decides by its offset
+    over 0.5 V an LSB (the ninth residue's slope), 0.2 LSB for 100 mV."""
+    vin = ramp(50001)
+    weights = 2 ** np.arange(9, -1, -1)
+    shifted = dataclasses.replace(ideal(), bit_offset_hi_v=hi, bit_offset_lo_v=lo)
+    difference = digits_of(shifted, vin) @ weights - digits_of(ideal(), vin) @ weights
+    assert np.abs(difference).max() == 1
+    assert np.mean(convert(shifted, vin) != convert(ideal(), vin)) <= max(abs(hi), abs(lo)) / 0.5 * 1.05
+
+
+@pytest.mark.parametrize("hi, lo", [(0.03, -0.03), (-0.03, 0.03), (0.03, 0.03)])
+def test_bit_comparator_offsets_of_their_sigma_leave_the_sndr(hi, lo):
+    record = sine_record(2048, VCM)
+    base = analyse(convert(ideal(), record.vin), record.cycles)["sndr_db"]
+    shifted = dataclasses.replace(ideal(), bit_offset_hi_v=hi, bit_offset_lo_v=lo)
+    assert analyse(convert(shifted, record.vin), record.cycles)["sndr_db"] == pytest.approx(base, abs=0.1)
+
+
+def test_bit_comparator_offset_beyond_the_redundancy_costs():
+    record = sine_record(2048, VCM)
+    base = analyse(convert(ideal(), record.vin), record.cycles)["sndr_db"]
+    shifted = dataclasses.replace(ideal(), bit_offset_hi_v=0.15)
+    assert analyse(convert(shifted, record.vin), record.cycles)["sndr_db"] < base - 10
+
+
+# bench functions
+
+def test_seeds_repeat_exactly():
+    first = sndr_over_seeds(nominal(), seeds=range(1, 4))
+    again = sndr_over_seeds(nominal(), seeds=range(1, 4))
+    assert first == again
+    assert nominal().with_mismatch(4) == nominal().with_mismatch(4)
+    assert nominal().with_mismatch(4).ratio_error_a != nominal().with_mismatch(5).ratio_error_a
+
+
+def test_worst_seed_is_picked_in_either_order():
+    forward = sndr_over_seeds(nominal(), seeds=[1, 2, 3])
+    backward = sndr_over_seeds(nominal(), seeds=[3, 2, 1])
+    assert forward == backward
+    singles = [sndr_over_seeds(nominal(), seeds=[seed])["sndr_db"] for seed in (1, 2, 3)]
+    assert forward["sndr_db"] == min(singles)
+    assert set(forward) == {"sndr_db", "snr_db", "sfdr_db", "enob", "seed"}
+
+
+def test_nominal_sndr_is_near_the_noise_budget():
+    """Quantisation (282 uV), comparator noise (238 uV) and kT/C (83 uV) give about 59 dB."""
+    assert sndr_over_seeds(nominal())["sndr_db"] == pytest.approx(58.9, abs=0.7)
+
+
+def test_staircase_codes_of_the_bench_inputs():
+    inputs = [0.4698, 1.3448, 0.5948, 1.2198, 0.7198, 1.0948, 0.8448, 0.9698]
+    codes = staircase_codes(nominal(), inputs)
+    assert all(isinstance(code, int) for code in codes)
+    assert np.abs(np.array(codes) - ideal_quantiser(np.array(inputs))).max() <= 1
+    assert staircase_codes(nominal(), inputs) == codes
+
+
+# measurement sets that must fail
+
+def test_missing_measurement_set_fails():
+    with pytest.raises(MeasurementError, match="comparator.beta is missing"):
+        Parameters.from_measurements(measurements("measurements_missing.json"))
+
+
+def test_garbled_measurement_set_fails():
+    with pytest.raises(MeasurementError, match="input_noise_v_rms"):
+        Parameters.from_measurements(measurements("measurements_garbled.json"))
+
+
+@pytest.mark.parametrize("path, value", [
+    (("residue", "first", "gain"), "2.0"),
+    (("residue", "b_to_a", "gain"), 200.0),
+    (("residue", "a_to_b", "intercept_v", "1"), 0.5),
+    (("ramps", "fine_slope_v_per_s"), 0.43),
+    (("ramps", "fine_slope_min_v_per_s"), 0.5e6),
+    (("comparator", "fine_delay_s"), float("nan")),
+    (("references", "vrp_v"), 1.15),
+    (("core", "units_per_capacitor"), 4.5),
+    (("core", "c2_over_c1_b"), 1.2),
+])
+def test_garbled_figures_fail(path, value):
+    data = copy.deepcopy(measurements())
+    node = data
+    for key in path[:-1]:
+        node = node[key]
+    node[path[-1]] = value
+    with pytest.raises(MeasurementError):
+        Parameters.from_measurements(data)
+
+
+def test_records_fail_on_a_garbled_set(tmp_path):
+    run = tmp_path / "run"
+    (run / "tt").mkdir(parents=True)
+    (run / "tt" / "measurements.json").write_text(json.dumps(measurements("measurements_garbled.json")))
+    out = tmp_path / "records"
+    result = subprocess.run([sys.executable, "-m", "model.records", str(run), "--out", str(out)], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "SNDR" not in result.stdout
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        text = (out / f"model_{corner}.txt").read_text()
+        assert text.startswith("# Generated by `make model-records`")
+        assert "FAILED" in text
