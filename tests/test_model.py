@@ -9,8 +9,8 @@ import sys
 import numpy as np
 import pytest
 
-from model.cbsc_model import (MeasurementError, Parameters, Transfer, code_of, convert, digits_of, sndr_over_seeds,
-                              staircase_codes, transfer)
+from model.cbsc_model import (FIRST_STROBE_DELAY_S, MeasurementError, Parameters, Transfer, code_of, convert,
+                              decide, digits_of, sndr_over_seeds, staircase_codes, transfer)
 from model.spectrum import analyse, prime_cycles, sine_record
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -104,15 +104,24 @@ def test_model_gives_the_measured_line_back(kind, digit):
 
 
 def test_overshoot_departs_from_the_line_only_by_its_curvature():
+    """A fully integrating comparator at 50 ns overshoots by 50 ns * sqrt(M m). With the slope falling
+    from 0.57 to 0.33 V/us over vout from 0.5 to 1.3 V, that is 25.3, 22.5 and 19.3 mV at the ends and
+    the middle, 0.21 mV off the chord in the middle and about 0.14 mV off the best line. A delay that
+    did not follow the slope would leave no bow at all."""
     data = measurements()
     data["ramps"].update(fine_slope_min_v_per_s=0.3e6, fine_slope_max_v_per_s=0.6e6, fine_slope_v_per_s=0.45e6)
     data["comparator"].update(coarse_delay_s=0.0, fine_delay_s=50e-9)
     parameters = Parameters.from_measurements(data)
-    start = np.linspace(-0.25, 0.25, 51)
+    start = np.linspace(-0.2, 0.2, 41)
     _, held = transfer(parameters, "b_to_a", start, np.zeros_like(start))
     departure = held - np.polyval(np.polyfit(start, held, 1), start)
-    # 0.3 to 0.6 V/us of slope under a fully integrating comparator: sqrt-shaped, about 0.2 mV of bow
-    assert 50e-6 < np.abs(departure).max() < 500e-6
+    assert 100e-6 < np.abs(departure).max() < 200e-6
+
+
+def test_hi_comparator_wins_when_both_fire():
+    crossed = dataclasses.replace(ideal(), bit_offset_hi_v=-0.3, bit_offset_lo_v=0.3)
+    assert list(decide(crossed, np.array([0.75, 0.9, 1.05]))) == [1, 1, 1]
+    assert list(decide(ideal(), np.array([0.9, 1.03, 0.77]))) == [0, 1, -1]
 
 
 def test_profile_sets_the_slope_where_the_transfer_ends():
@@ -155,6 +164,13 @@ def test_spectrum_folds_harmonics_above_nyquist():
     assert figures["sndr_db"] == pytest.approx(40.0, abs=0.01)
 
 
+def test_spectrum_counts_the_nyquist_bin_once():
+    points, cycles = 2048, 199
+    n = np.arange(points)
+    record = 100 * np.sin(2 * np.pi * cycles * n / points) + (-1.0) ** n
+    assert analyse(record, cycles)["sndr_db"] == pytest.approx(10 * math.log10(100 ** 2 / 2), abs=0.01)
+
+
 def test_spectrum_refuses_a_bad_record():
     with pytest.raises(ValueError):
         analyse(np.zeros(2048), 199)
@@ -172,6 +188,12 @@ def test_record_is_coherent_at_minus_half_dbfs():
     assert record.vin.mean() == pytest.approx(VCM, abs=1e-9)
     with pytest.raises(ValueError):
         sine_record(1024, VCM)
+
+
+def test_first_digit_sees_the_input_half_a_clock_later():
+    record = sine_record(2048, VCM, strobe_delay_s=FIRST_STROBE_DELAY_S)
+    later = VCM + record.amplitude_v * np.sin(2 * np.pi * record.frequency_hz * (5 / 100e3 + 0.5 / 1.2e6))
+    assert record.vin_at_strobe[5] == pytest.approx(later, abs=1e-12)
 
 
 def test_ideal_sndr_is_that_of_an_ideal_quantiser():
