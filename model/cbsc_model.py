@@ -295,9 +295,10 @@ def _profile(data, low, high):
 def _from_measurements(data):
     if not isinstance(data, dict):
         raise MeasurementError("measurement set: not a table of figures")
-    corner = _value(data, "corner")
-    if not isinstance(corner, str) or not corner:
-        raise MeasurementError(f"measurement set: corner is {corner!r}")
+    for key in ("corner", "process"):
+        if not isinstance(_value(data, key), str) or not data[key]:
+            raise MeasurementError(f"measurement set: {key} is {data[key]!r}")
+    corner = data["corner"]
 
     # references and thresholds
     vcm = _number(data, "references", "vcm_v", low=0.3, high=1.5)
