@@ -1,4 +1,8 @@
-"""Behavioural model of the CBSC cyclic converter, fed by transistor runs at one corner."""
+"""Behavioural model of the CBSC cyclic converter, fed by transistor runs at one corner.
+
+Sections and equations cited are those of the thesis A Comparator-Based Switched-Capacitor Pipelined
+Analog-to-Digital Converter.
+"""
 
 import dataclasses
 import math
@@ -117,7 +121,8 @@ def overshoot(parameters, vout):
     """Fine overshoot held on the load pair, at the slope where the transfer ends.
 
     The comparator sees beta times the output slope, and its overshoot there reaches vout through 1/beta,
-    so the held overshoot is the output slope times the delay (thesis, section 5.1.1, eq. 5.2). The delay
+    so the held overshoot is the output slope times the delay (section 5.1.1, eq. 5.2, with the divider
+    of eq. 5.16). The delay
     has a fixed part and an integrating part that goes as one over the square root of the slope, so
     the overshoot varies by the fixed part plus half the integrating part times the slope change
     (section 5.1.2, eqs. 5.17 and 5.21).
@@ -142,8 +147,8 @@ def transfer_error(parameters, vout):
 def transfer(parameters, kind, residue, digit):
     """Target residue of one transfer (the line), and the residue held once the fine ramp stops.
 
-    With c = C2/C1 of the transferring pair, the line is (1 + c) r + step(d) + offset, where the step is
-    c times the reference's distance from vcm (thesis, section 5.1.1, eq. 5.5) as measured, and both
+    With c = C2/C1 of the transferring pair, the line is (1 + c) r + step(d) + offset (section 5.1.1,
+    eqs. 5.5 and 5.9), where the step is c times the reference's distance from vcm as measured, and both
     scale with the pair's drawn ratio error.
     """
     terms = getattr(parameters, kind)
@@ -198,18 +203,19 @@ def digits_of(parameters, vin, rng=None, vin_at_strobe=None):
             return 0.0
         return rms * rng.standard_normal(vin.shape)
 
-    # sampling on pair A, first digit from vin
+    # sampling on pair A, with its kT/C (section 5.3.2), first digit from vin (section 4.2.2)
     residue = vin - parameters.vcm_v + noise(kt_over_c)
     digits = [decide(parameters, strobed)]
 
     for k in range(1, 10):
         line, held = transfer(parameters, kind_of(k), residue, digits[-1])
 
-        # crossing noise of the comparator, through 1/beta, and kT/C of the load pair at S
+        # comparator noise at the crossing, through 1/beta (eq. 5.16), and kT/C of the load pair at S
         held = held + noise(comparator) + noise(kt_over_c)
 
         # A target above the coarse ceiling never crosses: vout stays there and the status line forces
-        # +1. A target below the preset level ends the transfer at once with vout at that level.
+        # +1. A target below the preset level ends the transfer at once with vout at that level, which
+        # is the limit of section 5.2.2 (eq. 5.39).
         timeout = parameters.vcm_v + line > parameters.coarse_ceiling_v
         below = parameters.vcm_v + line < PRESET_LEVEL_V
         residue = np.where(timeout, parameters.coarse_ceiling_v - parameters.vcm_v,
@@ -333,7 +339,9 @@ def _from_measurements(data):
 
     # The delay at the fine crossing is split into a fixed part, the level-translation delay, taken as the
     # coarse crossing's delay (the preamp integrates only briefly on the steep coarse ramp), and the
-    # integrating rest. Both are measured at the mean fine slope.
+    # integrating rest. Both are measured at the mean fine slope. The net switch drop is zero, because
+    # the transferring C1's vout switch is sized to cancel the load switches' drop and no run measures
+    # what is left.
     fixed = min(coarse_delay, fine_delay)
     partial = Parameters(
         corner=corner, temperature_k=temperature, vcm_v=vcm, vrp_v=vrp, vrn_v=vrn,
