@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := ip/cbsc_ctrl.sv benches/cbsc_ctrl_cosim.sv
 
-.PHONY: all convert layout setup test check crossed plots clean
+.PHONY: all convert layout setup test check crossed plots behavioural datasheet clean
 
 all: build/cbsc_ctrl.vvp
 
@@ -40,6 +40,16 @@ CROSSED_BENCHES := block_ramps block_tdc_offset block_tdc_delay block_bit_compar
 crossed:
 	-signoff sim corners/crossed.toml $(CROSSED_BENCHES) -j 2 --out build/crossed
 	$(PYTHON) -m measure.crossed build/crossed corners/crossed.toml doc/crossed_corners.rst
+
+# behavioural converter for SoC simulation and its self-checking testbench
+BEHAVIOURAL := ip/cbsc_ctrl.sv model/cbsc_adc_behavioural.sv model/cbsc_adc_behavioural_tb.sv
+
+build/behavioural_tb.vvp: $(BEHAVIOURAL)
+	mkdir -p build
+	iverilog -g2012 -Wall -o $@ $(BEHAVIOURAL)
+
+behavioural: build/behavioural_tb.vvp
+	vvp -n build/behavioural_tb.vvp
 
 # datasheet plots from the last sign-off run (needs matplotlib)
 plots:
