@@ -55,5 +55,20 @@ behavioural: build/behavioural_tb.vvp
 plots:
 	$(PYTHON) doc/plots.py
 
+# one conversion of the controller against the behavioural stage, for the datasheet's timing diagram
+TRACE := ip/cbsc_ctrl.sv model/cbsc_adc_behavioural.sv model/cbsc_adc_trace_tb.sv
+
+build/timing_trace.txt: $(TRACE)
+	mkdir -p build
+	iverilog -g2012 -Wall -o build/cbsc_adc_trace.vvp $(TRACE)
+	vvp -n build/cbsc_adc_trace.vvp +trace=$@
+
+# doc/datasheet.md, its plots and the README's results table from the last sign-off runs and the
+# model's records in doc/records (needs matplotlib)
+SIGNOFF_RUNS ?= build/signoff
+
+datasheet: build/timing_trace.txt
+	$(PYTHON) doc/datasheet.py --signoff $(SIGNOFF_RUNS)
+
 clean:
 	rm -rf build

@@ -35,33 +35,52 @@ signoff/cbsc_adc.toml`, on the bench named). The converter and block benches sim
 core (capacitance only) with every other block as its schematic; signoff's status column calls such a
 run schematic, because not every block is drawn. Rows marked missed are in `signoff/pending`.
 
-| Row | Limit | Result | Bench | Corners |
+<!-- results: written by doc/datasheet.py (make datasheet) -->
+| Row | Limit | Result | Bench | Status |
 |---|---|---|---|---|
-| Staircase at typical, worst of 8 codes after gain and offset | at most 1.5 LSB | 0 LSB nominal, 0.82 LSB worst of 3 mismatch samples | `staircase` | tt |
-| Staircase at every corner | at most 3 LSB | 0 (tt), 0.73 (ss_cold), 0.61 (ff_hot) LSB; inputs 0.4698 to 1.3448 V, codes 70 to 966 at tt | `staircase` | all three |
-| Residue linearity over a 1.0 V span, first and later transfers | at most 0.5 mV, extracted core | 0.43 (tt), 0.33 (ss_cold), 0.45 (ff_hot) mV | `residue` | all three |
-| Comparator input noise to 100 MHz, an estimate from .noise, driven through the summing node's capacitors and select switch | at most 150 uV rms | 136 (tt), 138 (ss_cold), 147 (ff_hot) uV rms | `comparator_noise` | all three |
-| Code change with 20 mVpp, 1 MHz on avdd, 8 phases | at most 1 LSB rms | 0.61 (tt), 0.50 (ss_cold), 0.35 (ff_hot) LSB rms | `supply_ripple` | all three |
-| Mean analog supply current | at most 90 uA (stretch 60 uA) | 67.5 uA, over the stretch bound | `supply_current` | tt |
-| Model SNDR, model agreement | at least 52 dB, at most 1 LSB | not built | | |
-| Controller bench, reset test, routing and slack | | not built | | |
-| Later conversions at a different input (own row) | at most 3 LSB | 0.73 LSB worst | `staircase` | all three |
-| Margin from S to the next edge (own row) | at least 100 ns | 350 (tt), 178 (ss_cold), 401 (ff_hot) ns | `staircase` | all three |
-| Preset start after the C2 reference switch closes (own row) | at least 0 ns | 0.59 ns worst | `staircase` | ff_hot |
-| Strobe after the load pair's top plate opens (own row) | at least 0 ns | 0.20 ns worst | `staircase` | ff_hot |
-| Lowest summing node of either pair during a preset (own row) | at least 0.1 V | 0.39 V worst | `staircase` | ss_cold |
-| Comparator delay in the converter, coarse and fine crossing (own rows) | at most 10 ns and 50 ns | 8.3 and 12.7 ns worst | `staircase` | all three |
-| Residue offset at vcm of later transfers (own row) | within 5 mV of zero | -0.23 (tt), 0.28 (ss_cold), -1.50 (ff_hot) mV | `residue` | all three |
-| Over-range codes at 0.390, 0.400, 1.400, 1.410 V (own rows) | monotonic, 0 and 1023, no stall | met at every corner | `overrange` | all three |
-| C2/C1 of the worse pair, 30 mismatch samples (own row) | within 0.4 % of 1 | 0.24 % worst | `core_ratio` | tt |
-| Coarse ramp ceiling on the stage's load (own row) | at least 1.45 V | 1.62 V worst | `block_ramps` | ss_cold |
-| Coarse ramp turn-on after e1 (own row) | at most 10 ns | 2.3 ns worst | `block_ramps` | all three |
-| Coarse ramp from e1 to 1.45 V (own row) | at most 150 ns | 111 (tt), 129 (ss_cold), 94 (ff_hot) ns | `block_ramps` | all three |
-| Fine ramp current spread over 0.4 to 1.4 V (own row) | at most 3 % | 2.7 % worst | `block_ramps` | ss_cold |
-| Comparator delay through pair A's capacitors, coarse and fine slope (own rows) | at most 10 ns and 50 ns | 7.9 ns and 12.5 ns worst | `block_tdc_delay` | all three |
-| Threshold comparator offset, 30 mismatch samples (own row) | at most 3 mV | 3.23 mV worst (one sample over), missed | `block_tdc_offset` | tt |
-| Bit comparator offset, 30 mismatch samples (own row) | at most 40 mV | 25.1 mV worst | `block_bit_comparator` | tt |
-| Preset one-shot width (own rows) | 20 to 80 ns | 35.4 to 51.8 ns | `block_preset` | all three |
+| Staircase at typical, worst of 8 codes after gain and offset | at most 1.5 LSB | 0.821 LSB, worst of 3 samples (tt) | `staircase` | met on the schematic |
+| Staircase at every corner | at most 3 LSB | 0 (tt), 0.726 (ss_cold), 0.607 (ff_hot) LSB | `staircase` | met on the schematic |
+| Residue departure from its line over a 1.0 V span | at most 0.5 mV | 0.4276 (tt), 0.3273 (ss_cold), 0.446 (ff_hot) mV | `residue` | met on the schematic |
+| Comparator input noise to 100 MHz (estimate from .noise) | at most 150 uV rms | 135.8 (tt), 137.9 (ss_cold), 146.5 (ff_hot) uV rms | `comparator_noise` | met on the schematic |
+| Code change with 20 mVpp, 1 MHz on avdd | at most 1 LSB rms | 0.6124 (tt), 0.5 (ss_cold), 0.3536 (ff_hot) LSB rms | `supply_ripple` | met on the schematic |
+| Mean analog supply current | at most 90 uA | 67.47 (tt) uA | `supply_current` | met on the schematic |
+| Mean analog supply current, stretch | at most 60 uA | 67.47 (tt) uA | `supply_current` | missed on the schematic (stretch) |
+| Model SNDR near fs/10 | at least 52 dB |  |  | not measured |
+| Model SNDR near fs/10, stretch | at least 58 dB |  |  | not measured (stretch) |
+| Model against transistors on the staircase | at most 1 LSB |  |  | not measured |
+| Controller bench failures | at most 0 |  |  | not measured |
+| Controller outputs unknown after reset | at most 0 |  |  | not measured |
+| Controller routing violations | at most 0 |  |  | not measured |
+| Controller setup slack | at least 0 ns |  |  | not measured |
+| Controller hold slack | at least 0 ns |  |  | not measured |
+| Later conversions at a different input | at most 3 LSB | 0 (tt), 0.726 (ss_cold), 0.607 (ff_hot) LSB | `staircase` | met on the schematic |
+| Margin from S to the next edge | at least 100 ns | 349.7 (tt), 177.8 (ss_cold), 400.9 (ff_hot) ns | `staircase` | met on the schematic |
+| Preset start after the C2 reference switch closes | at least 0 ns | 0.7873 (tt), 1.24 (ss_cold), 0.5927 (ff_hot) ns | `staircase` | met on the schematic |
+| Strobe after the load pair's top plate opens | at least 0 ns | 0.2581 (tt), 0.3842 (ss_cold), 0.1989 (ff_hot) ns | `staircase` | met on the schematic |
+| Lowest summing node during a preset | at least 0.1 V | 0.409 (tt), 0.387 (ss_cold), 0.4227 (ff_hot) V | `staircase` | met on the schematic |
+| Comparator delay at the coarse crossing, in the converter | at most 10 ns | 8.172 (tt), 7.58 (ss_cold), 8.332 (ff_hot) ns | `staircase` | met on the schematic |
+| Comparator delay at the fine crossing, in the converter | at most 50 ns | 12 (tt), 11.8 (ss_cold), 12.65 (ff_hot) ns | `staircase` | met on the schematic |
+| Residue offset at vcm of later transfers | at least -5, at most 5 mV | -0.231 (tt), 0.275 (ss_cold), -1.495 (ff_hot) mV | `residue` | met on the schematic |
+| Over-range codes monotonic (1 when true) | at least 1 | 1 (tt), 1 (ss_cold), 1 (ff_hot) | `overrange` | met on the schematic |
+| Code at 0.390 V | at most 0 | 0 (tt), 0 (ss_cold), 0 (ff_hot) | `overrange` | met on the schematic |
+| Code at 1.410 V | at least 1023 | 1023 (tt), 1023 (ss_cold), 1023 (ff_hot) | `overrange` | met on the schematic |
+| Over-range transfers that stalled | at most 0 | 0 (tt), 0 (ss_cold), 0 (ff_hot) | `overrange` | met on the schematic |
+| C2/C1 of the worse pair, mismatch samples | at most 0.4 % | 0.2407 %, worst of 30 samples (tt) | `core_ratio` | met |
+| Coarse ramp ceiling on the stage's load | at least 1.45 V | 1.8 (tt), 1.62 (ss_cold), 1.968 (ff_hot) V | `block_ramps` | met on the schematic |
+| Coarse ramp turn-on after e1 | at most 10 ns | 1.907 (tt), 2.294 (ss_cold), 1.174 (ff_hot) ns | `block_ramps` | met on the schematic |
+| Coarse ramp from e1 to 1.45 V | at most 150 ns | 110.9 (tt), 129.3 (ss_cold), 93.59 (ff_hot) ns | `block_ramps` | met on the schematic |
+| Fine ramp current spread over 0.4 to 1.4 V | at most 3 % | 1.682 (tt), 2.652 (ss_cold), 1.265 (ff_hot) % | `block_ramps` | met on the schematic |
+| Comparator delay at the coarse slope, block bench | at most 10 ns | 7.778 (tt), 7.828 (ss_cold), 7.945 (ff_hot) ns | `block_tdc_delay` | met on the schematic |
+| Comparator delay at the fine slope, block bench | at most 50 ns | 11.63 (tt), 11.3 (ss_cold), 12.47 (ff_hot) ns | `block_tdc_delay` | met on the schematic |
+| Threshold comparator offset, mismatch samples | at most 3 mV | 3.225 mV, worst of 30 samples (tt) | `block_tdc_offset` | missed on the schematic |
+| Bit comparator offset, mismatch samples | at most 40 mV | 25.09 mV, worst of 30 samples (tt) | `block_bit_comparator` | met on the schematic |
+| Shorter preset one-shot | at least 20 ns | 39.63 (tt), 51.72 (ss_cold), 35.4 (ff_hot) ns | `block_preset` | met on the schematic |
+| Longer preset one-shot | at most 80 ns | 39.64 (tt), 51.78 (ss_cold), 36.52 (ff_hot) ns | `block_preset` | met on the schematic |
+| Load switch path from vout to a bottom plate | at most 1500 ohm | 627.4 (tt), 1486 (ss_cold), 436.2 (ff_hot) ohm | `core_ron` (cbsc_core) | met |
+| C2/C1 of the worse pair, nominal | at most 0.3 % | 0.1353 (tt), 0.1189 (ss_cold), 0.1548 (ff_hot) % | `core_ratio` (cbsc_core) | met |
+| Code density from the model | | no record |  | not judged by sign-off |
+| SNDR of the model's long record | | no record |  | not judged by sign-off |
+<!-- results: end -->
 
 The drawn core alone (`signoff run signoff/cbsc_core.toml`, extracted) passes DRC, LVS and its own
 rows: the load path from vout to a bottom plate is at most 1486 Ohm (ss_cold) against 1500 Ohm, and
