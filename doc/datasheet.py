@@ -20,7 +20,7 @@ LINEARITY_COLUMNS = ["code", "inl_lsb", "dnl_lsb"]
 SPECTRUM_COLUMNS = ["frequency_hz", "power_dbfs"]
 LINEARITY_KEYS = ["corner", "method", "inl_max_lsb", "inl_min_lsb", "dnl_max_lsb", "dnl_min_lsb"]
 SPECTRUM_KEYS = ["corner", "fs_hz", "input_hz", "amplitude_dbfs", "points", "sndr_db", "snr_db", "sfdr_db", "enob"]
-NETLISTS = {"schematic": "schematic", "configured": "extracted core", "layout": "extracted core"}
+NETLISTS = {"schematic": "schematic", "configured": "extracted", "layout": "extracted"}
 BEGIN_MARK = "<!-- results: written by doc/datasheet.py (make datasheet) -->"
 END_MARK = "<!-- results: end -->"
 
@@ -541,7 +541,8 @@ def ports_tables(config, paths):
     bottom = spice_number(pins["vrefn"]["level"], "vrefn")
     top = spice_number(pins["vrefp"]["level"], "vrefp")
     need("vin" in deck and "clk" in fixture, "the staircase deck drives no vin or the fixture no clk")
-    rise = re.search(r"pulse\(\s*\S+\s+\S+\s+\S+\s+(\S+)", " ".join(deck_elements(paths["fixture"])["vclk_src"]))
+    clock_source = " ".join(deck_elements(paths["fixture"]).get("vclk_src", []))
+    rise = re.search(r"pulse\(\s*\S+\s+\S+\s+\S+\s+(\S+)", clock_source)
     need(rise is not None, f"{paths['fixture']}: no clock pulse")
 
     def level(port):

@@ -191,3 +191,18 @@ def test_garbled_trace_fails(tmp_path):
     path.write_text("\n".join(lines[1:]) + "\n")
     with pytest.raises(datasheet.SheetError):
         datasheet.read_trace(str(path))
+
+
+def test_trace_bench_gives_one_conversion(tmp_path):
+    program = tmp_path / "trace.vvp"
+    sources = ["ip/cbsc_ctrl.sv", "model/cbsc_adc_behavioural.sv", "model/cbsc_adc_trace_tb.sv"]
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(program)] + sources,
+                           cwd=ROOT, capture_output=True, text=True)
+    assert build.returncode == 0 and build.stderr == "", build.stderr
+    path = tmp_path / "trace.txt"
+    run = subprocess.run(["vvp", "-n", str(program), f"+trace={path}"], cwd=ROOT, capture_output=True, text=True,
+                         timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+    trace = datasheet.read_trace(str(path))
+    assert trace["clocks"] == 12
+    assert trace["transfer_clocks"] == list(range(3, 12))

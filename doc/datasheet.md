@@ -107,7 +107,7 @@ verdict on the row, and the open rows are listed with their reasons in `signoff/
 | Code at 0.390 V | at most 0 | 0 | 0 | 0 |  | `overrange` | schematic | met on the schematic |
 | Code at 1.410 V | at least 1023 | 1023 | 1023 | 1023 |  | `overrange` | schematic | met on the schematic |
 | Over-range transfers that stalled | at most 0 | 0 | 0 | 0 |  | `overrange` | schematic | met on the schematic |
-| C2/C1 of the worse pair, mismatch samples | at most 0.4 | 0.2407 (worst of 30 samples) |  |  | % | `core_ratio` | extracted core | met |
+| C2/C1 of the worse pair, mismatch samples | at most 0.4 | 0.2407 (worst of 30 samples) |  |  | % | `core_ratio` | extracted | met |
 | Coarse ramp ceiling on the stage's load | at least 1.45 | 1.8 | 1.62 | 1.968 | V | `block_ramps` | schematic | met on the schematic |
 | Coarse ramp turn-on after e1 | at most 10 | 1.907 | 2.294 | 1.174 | ns | `block_ramps` | schematic | met on the schematic |
 | Coarse ramp from e1 to 1.45 V | at most 150 | 110.9 | 129.3 | 93.59 | ns | `block_ramps` | schematic | met on the schematic |
@@ -123,8 +123,8 @@ The drawn core is also checked alone on its extraction, with its own limits:
 
 | Figure | Limit | tt | ss_cold | ff_hot | Unit | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| Load switch path from vout to a bottom plate | at most 1500 | 627.4 | 1486 | 436.2 | ohm | `core_ron` (cbsc_core) | extracted core | met |
-| C2/C1 of the worse pair, nominal | at most 0.3 | 0.1353 | 0.1189 | 0.1548 | % | `core_ratio` (cbsc_core) | extracted core | met |
+| Load switch path from vout to a bottom plate | at most 1500 | 627.4 | 1486 | 436.2 | ohm | `core_ron` (cbsc_core) | extracted | met |
+| C2/C1 of the worse pair, nominal | at most 0.3 | 0.1353 | 0.1189 | 0.1548 | % | `core_ratio` (cbsc_core) | extracted | met |
 
 ## Linearity and spectrum from the model
 
