@@ -206,3 +206,11 @@ def test_trace_bench_gives_one_conversion(tmp_path):
     trace = datasheet.read_trace(str(path))
     assert trace["clocks"] == 12
     assert trace["transfer_clocks"] == list(range(3, 12))
+
+
+def test_model_parameters_name_their_rows(tmp_path):
+    folder = setup_case(tmp_path)
+    assert run(folder).returncode == 0
+    sheet = (folder / "out" / "datasheet.md").read_text()
+    assert "| Residue offset at vcm of later transfers: -1.495 mV to 0.275 mV |" in sheet
+    assert "| Coarse ramp ceiling on the stage's load: not measured |" in sheet

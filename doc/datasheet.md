@@ -171,15 +171,15 @@ when avdd is outside the supply range or ibias is zero, so a missing connection 
 The parameters below take the figures of this datasheet (the residue offset, for example, goes into
 OFFSET_V). `make behavioural` runs its self-checking testbench.
 
-| Parameter | Default | Meaning |
-|---|---|---|
-| GAIN | 2.0 | stage gain, 1 + C2/C1 |
-| OFFSET_V | 0.0 | residue offset at vcm, added to every transfer |
-| OVERSHOOT_V | 0.004 | fine overshoot at vout (fine slope times the comparator's fine delay) |
-| HI_OFFSET_V | 0.0 | offset of the upper bit comparator |
-| LO_OFFSET_V | 0.0 | offset of the lower bit comparator |
-| COARSE_CEILING_V | 1.45 | highest vout the coarse ramp reaches |
-| COARSE_V_PER_NS | 0.010 | coarse ramp slope |
-| PRESET_NS | 40.0 | preset one-shot width |
-| EDGE_TO_S_NS | 480.0 | time from the transfer's clock edge to S |
-| STROBE_NS | 1.0 | bit-comparator strobe after S |
+| Parameter | Default | Meaning | Result row, least to greatest |
+|---|---|---|---|
+| GAIN | 2.0 | stage gain, 1 + C2/C1 |  |
+| OFFSET_V | 0.0 | residue offset at vcm, added to every transfer | Residue offset at vcm of later transfers: -1.495 mV to 0.275 mV |
+| OVERSHOOT_V | 0.004 | fine overshoot at vout (fine slope times the comparator's fine delay) |  |
+| HI_OFFSET_V | 0.0 | offset of the upper bit comparator (the row gives the larger of the two in size) | Bit comparator offset, mismatch samples: 2.913 mV to 25.09 mV |
+| LO_OFFSET_V | 0.0 | offset of the lower bit comparator (the row gives the larger of the two in size) | Bit comparator offset, mismatch samples: 2.913 mV to 25.09 mV |
+| COARSE_CEILING_V | 1.45 | highest vout the coarse ramp reaches | Coarse ramp ceiling on the stage's load: 1.62 V to 1.968 V |
+| COARSE_V_PER_NS | 0.010 | coarse ramp slope |  |
+| PRESET_NS | 40.0 | preset one-shot width | Shorter preset one-shot: 35.4 ns to 51.72 ns |
+| EDGE_TO_S_NS | 480.0 | time from the transfer's clock edge to S, the clock period less the margin to the next edge | Margin from S to the next edge: 177.8 ns to 400.9 ns |
+| STROBE_NS | 1.0 | bit-comparator strobe after S |  |
