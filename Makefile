@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := ip/cbsc_ctrl.sv benches/cbsc_ctrl_cosim.sv
 
-.PHONY: all convert layout setup test check crossed model-records plots clean
+.PHONY: all convert layout setup test check crossed model-records plots behavioural datasheet clean
 
 all: build/cbsc_ctrl.vvp
 
@@ -50,9 +50,34 @@ MODEL_RUNS ?= build/signoff/cbsc_adc
 model-records: setup
 	$(PYTHON) -m model.records $(MODEL_RUNS) --out doc/records
 
+# behavioural converter for SoC simulation and its self-checking testbench
+BEHAVIOURAL := ip/cbsc_ctrl.sv model/cbsc_adc_behavioural.sv model/cbsc_adc_behavioural_tb.sv
+
+build/behavioural_tb.vvp: $(BEHAVIOURAL)
+	mkdir -p build
+	iverilog -g2012 -Wall -o $@ $(BEHAVIOURAL)
+
+behavioural: build/behavioural_tb.vvp
+	vvp -n build/behavioural_tb.vvp
+
 # datasheet plots from the last sign-off run (needs matplotlib)
 plots:
 	$(PYTHON) doc/plots.py
+
+# one conversion of the controller against the behavioural stage, for the datasheet's timing diagram
+TRACE := ip/cbsc_ctrl.sv model/cbsc_adc_behavioural.sv model/cbsc_adc_trace_tb.sv
+
+build/timing_trace.txt: $(TRACE)
+	mkdir -p build
+	iverilog -g2012 -Wall -o build/cbsc_adc_trace.vvp $(TRACE)
+	vvp -n build/cbsc_adc_trace.vvp +trace=$@
+
+# doc/datasheet.md, its plots and the README's results table from the last sign-off runs and the
+# model's records in doc/records (needs matplotlib)
+SIGNOFF_RUNS ?= build/signoff
+
+datasheet: build/timing_trace.txt
+	$(PYTHON) doc/datasheet.py --signoff $(SIGNOFF_RUNS)
 
 clean:
 	rm -rf build
