@@ -84,58 +84,87 @@ def header(arguments):
             "do not edit."]
 
 
-def corner_line(path, data, others):
+def source_lines(path, data, others):
     netlist = data.get("netlist", "not stated in the set")
-    lines = [f"Measurement set {path}: corner {data['corner']} (process {data['process']}, "
-             f"{data['vdd_v']} V, {data['temp_c']} C), netlist {netlist}."]
+    lines = [f"# Measurement set {path}: process {data['process']}, {data['vdd_v']} V, {data['temp_c']} C, "
+             f"netlist {netlist}."]
     if others:
-        lines.append(f"Equal sets at {', '.join(others)}.")
+        lines.append(f"# Equal sets at {', '.join(others)}.")
     return lines
 
 
+def spectrum_rows(codes, group=8):
+    """Power of each bin in dB against a full-scale sine, as the peak of each group of bins (DC left out)."""
+    codes = np.asarray(codes, dtype=float)
+    points = len(codes)
+    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    power[1:(points + 1) // 2] *= 2
+    full_scale = points ** 2 * 512.0 ** 2 / 2
+    rows = []
+    for first in range(1, len(power), group):
+        block = power[first:first + group]
+        peak = first + int(np.argmax(block))
+        rows.append((peak * 100e3 / points, 10 * np.log10(max(power[peak], 1e-30) / full_scale)))
+    return rows
+
+
 def write_record(arguments, parameters, path, data, others=()):
+    """The corner's spectrum and linearity records, as lists of lines."""
     record, rows = spectra(parameters)
     worst = min(rows, key=lambda row: row["sndr_db"])
     bench = sndr_over_seeds(parameters, SEEDS)
     density = code_density(parameters, worst["seed"])
     inl, dnl = density["inl"], density["dnl"]
     missing = [code for code in range(1, 1023) if density["histogram"][code] == 0]
+    corner = data["corner"]
+    common = header(arguments) + source_lines(path, data, others)
 
-    lines = header(arguments) + corner_line(path, data, others) + [
-        "",
-        f"Spectrum: {SPECTRUM_POINTS} points at 100 kS/s, {record.cycles} cycles "
-        f"({record.frequency_hz:.1f} Hz), {record.amplitude_v:.4f} V amplitude (-0.5 dBFS of 1.0 Vpp) about "
-        f"{parameters.vcm_v} V, no window, noise and capacitor and bit-comparator mismatch of each seed.",
-        "",
-        "seed  sndr_db  snr_db  sfdr_db  enob",
-    ]
-    for row in rows:
-        lines.append(f"{row['seed']:4d}  {row['sndr_db']:7.2f}  {row['snr_db']:6.2f}  {row['sfdr_db']:7.2f}  "
-                     f"{row['enob']:5.2f}")
-    lines += [
-        f"worst SNDR {worst['sndr_db']:.2f} dB (seed {worst['seed']}); the model bench's 2048-point record "
-        f"gives {bench['sndr_db']:.2f} dB (seed {bench['seed']})",
-        "",
-        f"Code density: slow ramp over the range and {OVERDRIVE_CODES} codes beyond each end, "
-        f"{SAMPLES_PER_CODE} samples a code ({density['samples']} conversions), with noise and the mismatch "
-        f"of seed {worst['seed']}. INL against the best-fit line of the transition levels.",
-        f"DNL {dnl.min():+.3f} to {dnl.max():+.3f} LSB, INL {inl.min():+.3f} to {inl.max():+.3f} LSB, "
-        f"missing codes: {', '.join(map(str, missing)) if missing else 'none'}",
-        "",
-        "code  dnl_lsb  inl_lsb (the INL of a code is that of its lower transition)",
-        "   0        -        -",
-    ]
-    for code in range(1, 1023):
-        lines.append(f"{code:4d}  {dnl[code - 1]:+7.3f}  {inl[code - 1]:+7.3f}")
-    lines.append(f"1023        -  {inl[-1]:+7.3f}")
-    return lines, worst
+    drawn = parameters.with_mismatch(worst["seed"])
+    codes = convert(drawn, record.vin, np.random.default_rng([worst["seed"], 1]), record.vin_at_strobe)
+    spectrum = common + [
+        f"# {SPECTRUM_POINTS} points, no window, noise and capacitor and bit-comparator mismatch of each of the "
+        f"seeds {SEEDS.start} to {SEEDS.stop - 1}; the figures and the bins are those of the worst seed "
+        f"({worst['seed']}), each row the largest of 8 neighbouring bins. SNDR by seed: "
+        + ", ".join(f"{row['seed']}: {row['sndr_db']:.2f}" for row in rows)
+        + f" dB. The model bench's 2048-point record gives {bench['sndr_db']:.2f} dB (seed {bench['seed']}).",
+        f"# corner = {corner}",
+        "# fs_hz = 100000",
+        f"# input_hz = {record.frequency_hz:.4f}",
+        f"# amplitude_dbfs = {20 * np.log10(record.amplitude_v / 0.5):.3f}",
+        f"# points = {SPECTRUM_POINTS}",
+        f"# seed = {worst['seed']}",
+        f"# sndr_db = {worst['sndr_db']:.3f}",
+        f"# snr_db = {worst['snr_db']:.3f}",
+        f"# sfdr_db = {worst['sfdr_db']:.3f}",
+        f"# enob = {worst['enob']:.4f}",
+        "# columns = frequency_hz power_dbfs",
+    ] + [f"{frequency:.3f} {power:.2f}" for frequency, power in spectrum_rows(codes)]
+
+    linearity = common + [
+        f"# Slow ramp over the range and {OVERDRIVE_CODES} codes beyond each end, {SAMPLES_PER_CODE} samples a "
+        f"code ({density['samples']} conversions), with noise and the mismatch of seed {worst['seed']}. INL "
+        "against the best-fit line of the transition levels; the INL of a code is that of its lower "
+        f"transition. Missing codes: {', '.join(map(str, missing)) if missing else 'none'}.",
+        f"# corner = {corner}",
+        f"# method = slow ramp, {SAMPLES_PER_CODE} samples a code, noise and the mismatch of seed {worst['seed']}",
+        f"# inl_max_lsb = {inl[:-1].max():.3f}",
+        f"# inl_min_lsb = {inl[:-1].min():.3f}",
+        f"# dnl_max_lsb = {dnl.max():.3f}",
+        f"# dnl_min_lsb = {dnl.min():.3f}",
+        "# columns = code inl_lsb dnl_lsb",
+    ] + [f"{code} {inl[code - 1]:.3f} {dnl[code - 1]:.3f}" for code in range(1, 1023)]
+    return {"spectrum": spectrum, "linearity": linearity}, worst
 
 
-def write_failure(arguments, path, reason):
-    return header(arguments) + [
-        f"FAILED at {path}: {reason}",
-        "No spectrum and no code density were computed for this corner.",
-    ]
+def write_failure(arguments, path, corner, reason):
+    lines = header(arguments) + [f"# corner = {corner}", f"# failed = {reason} ({path})"]
+    return {"spectrum": lines, "linearity": lines}
+
+
+def save(folder, corner, records):
+    for kind, lines in records.items():
+        with open(os.path.join(folder, f"{corner}_{kind}.txt"), "w") as handle:
+            handle.write("\n".join(lines) + "\n")
 
 
 def main(argv=None):
@@ -169,21 +198,18 @@ def main(argv=None):
             others = [extra for extra, _ in found[1:]]
             if any(copy != data for _, copy in found[1:]):
                 raise MeasurementError(f"the sets at {', '.join(path for path, _ in found)} differ")
-            lines, worst = write_record(arguments, Parameters.from_measurements(data), path, data, others)
+            records, worst = write_record(arguments, Parameters.from_measurements(data), path, data, others)
             print(f"model record {corner}: worst SNDR {worst['sndr_db']:.2f} dB (seed {worst['seed']})")
         except (MeasurementError, ValueError) as problem:
-            lines = write_failure(arguments, path, problem)
+            records = write_failure(arguments, path, corner, problem)
             print(f"model record {corner}: FAILED, {problem}", file=sys.stderr)
             failed = True
-        with open(os.path.join(arguments.out, f"model_{corner}.txt"), "w") as handle:
-            handle.write("\n".join(lines) + "\n")
+        save(arguments.out, corner, records)
 
     for corner in corners:
         if corner not in sets:
-            lines = write_failure(arguments, arguments.run_folder, f"no measurement set for corner {corner} under "
-                                                                   f"{arguments.run_folder}")
-            with open(os.path.join(arguments.out, f"model_{corner}.txt"), "w") as handle:
-                handle.write("\n".join(lines) + "\n")
+            save(arguments.out, corner, write_failure(arguments, arguments.run_folder, corner,
+                                                      "no measurement set for this corner"))
             print(f"model record {corner}: FAILED, no measurement set", file=sys.stderr)
             failed = True
     return 1 if failed else 0
