@@ -513,3 +513,30 @@ comparator noise misses its row at the three hot corners with the low supply: 16
 162 uV at fs_hot and 154 uV at ff_hot_low_vdd, against 120 to 144 uV at the other five. At the
 specification's corners it is met (136 to 147 uV), so these three cases stand in the pending list
 as a row of our own. Every other row is met. That run took 438 s of CPU (4 minutes on two workers).
+
+**Comparator noise at the hot corners with the low supply.** We split the noise by device with the
+``comparator_noise`` deck at each corner (``noise ... 1`` and the integrated contributions of the
+``noise2`` plot, schematic comparator, the core's select switch as in the deck). At sf_hot the input
+pair gives 44 % of the noise power, the select switch between the summing node and the comparator
+input 23 % (its NMOS half 13 %, because slow NMOS at 1.62 V leaves the switch little overdrive at
+0.9 V), the bleed sources 7 %, the second stage 12 % and the tails the rest. From tt (136 uV) to
+sf_hot (165 uV) the pair's share rises 1.37 times in power, as a weak-inversion pair does between 27
+and 85 C (gm falls with kT while its noise rises with it), and the switch's 1.67 times. At fs_hot the
+PMOS half of the switch carries the same 22 %. Four changes of the comparator were tried on that deck
+at tt, ff_hot and the three failing corners (input noise in uV):
+
+======================================================  ======  =======  =======  =======  ==============
+Comparator                                              tt      ff_hot   sf_hot   fs_hot   ff_hot_low_vdd
+======================================================  ======  =======  =======  =======  ==============
+as built (40 uA tail, bleeds 10 uA a side)              136     147      165      162      154
+tail 50 uA, bleeds 15 uA (supply +10 uA)                129     137      159      149      144
+tail 56 uA, bleeds 18 uA (supply +16 uA)                127     133      157      144      139
+bleed sources twice as long (l = 8)                     135     146      164      161      153
+bleeds 6 uA a side (first stage gain about 5)           133     144      160      171      154
+======================================================  ======  =======  =======  =======  ==============
+
+None meets 150 uV at sf_hot. Even a 56 uA tail, which would take the supply current to about 84 uA
+at tt against the 90 uA row, leaves 157 uV, because the select switch's share does not move with
+the comparator. Halving that share needs a wider select switch in the drawn core, which moved the
+residue departure to 0.64 to 0.79 mV when it was tried (Comparators, above). So the comparator stays
+as built, and ``crossed_comparator_noise`` stays in the pending list with these attempts.
