@@ -32,7 +32,7 @@ module cbsc_ctrl_bench;
     uniform = low + (high - low) * ($unsigned($random(seed)) / 4294967296.0);
   endfunction
 
-  // Input of one conversion: in range, a quarter LSB or more from the half-LSB point, or beyond full scale
+  // Input of one conversion: 0.1 to 0.4 LSB above the lower edge of a code, or beyond full scale
   function automatic real draw_input();
     if (uniform(0.0, 1.0) < OVER_SHARE)
       draw_input = (uniform(0.0, 1.0) < 0.5) ? uniform(0.25, 0.399) : uniform(1.4, 1.55);
@@ -40,8 +40,8 @@ module cbsc_ctrl_bench;
       draw_input = 0.4 + ($floor(uniform(0.0, 1024.0)) + uniform(0.1, 0.4)) / 1024.0;
   endfunction
 
-  // The kept quarter-LSB margin makes the corrected code exactly this for any digit errors within the
-  // redundancy: D = 2048 (v - 0.4) - 2 r10 with |r10| below 0.5 V.
+  // With D = 2048 (v - 0.4) - 2 r10 and the last residue r10 within 0.5 V, an input in the lower half
+  // of an LSB gives exactly this code whatever digit errors the redundancy absorbs.
   function automatic int ideal_code(input real v);
     if (v < 0.4)       ideal_code = 0;
     else if (v >= 1.4) ideal_code = 1023;
