@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := ip/cbsc_ctrl.sv benches/cbsc_ctrl_cosim.sv
 
-.PHONY: all convert layout setup test check crossed plots clean
+.PHONY: all convert controller layout setup test check crossed plots clean
 
 all: build/cbsc_ctrl.vvp
 
@@ -19,6 +19,12 @@ layout:
 # one staircase set at tt, with its codes
 convert: all
 	signoff sim signoff/cbsc_adc.toml staircase --corner tt --samples 0
+
+# controller alone: its testbench and reset test in Icarus, then the stock flow (about 5 minutes)
+controller:
+	$(PYTHON) benches/controller/icarus.py benches/controller/cbsc_ctrl_bench.sv failures
+	$(PYTHON) benches/controller/icarus.py benches/controller/cbsc_ctrl_reset.sv unknown_outputs
+	$(PYTHON) benches/controller/flow.py
 
 # Python packages of the tests
 setup:
