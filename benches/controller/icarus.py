@@ -38,6 +38,7 @@ def figure_lines(log):
 
 
 def run(bench, figure, rtl, work):
+    bench, rtl, work = Path(bench), Path(rtl), Path(work)
     work.mkdir(parents=True, exist_ok=True)
     image = work / (bench.stem + ".vvp")
 
