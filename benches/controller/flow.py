@@ -19,7 +19,7 @@ LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky13
 # Same libraries as SLOW_LIB_FILES and FAST_LIB_FILES in config.mk
 CORNERS = {
     "slow": "sky130_fd_sc_hd__ss_n40C_1v60.lib",
-    "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
+    "fast": "sky130_fd_sc_hd__ff_100C_1v95.lib",
 }
 DRC_METRIC = "detailedroute__route__drc_errors"
 NUMBER = r"([-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
