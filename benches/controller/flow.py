@@ -61,6 +61,8 @@ def worst(per_corner):
 
 
 def run_flow(work, cores):
+    if not os.environ.get("FLOW_HOME"):
+        raise FlowError("FLOW_HOME is not set")
     command = ["make", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),
                f"DESIGN_CONFIG={HERE / 'config.mk'}", f"NUM_CORES={cores}", "WORK_HOME=."]
     with open(work / "flow.log", "w") as log:
