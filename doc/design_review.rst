@@ -71,9 +71,12 @@ Severity is *blocks* (the converter does not work), *margin* (a limit is at risk
        bench gives its model the stage gain and offset, so a systematic gain error of about 1 % (4 fF on
        each C1) would pass both.
      - margin
-     - Not built yet. Both model benches must take one parameter set, including the stage gain and
-       offset measured on the extracted stage at the corner, with the mismatch seeds applied on top.
-     - ``model_sndr`` and ``model_agreement`` (pending)
+     - Both model benches build one measurement set at the corner from the same block decks and a
+       short stage run on the extracted core (``stage_lines``, five inputs through a first transfer and
+       both later kinds), so the stage gain and the offset of each transfer kind are the transistors'.
+       The mismatch seeds are drawn on top of that set. A C1 unit left unconnected in the drawn core
+       reads 21.8 dB (``model`` at tt, with the planted fault applied by hand).
+     - ``model_sndr``, ``model_agreement`` and ``fault_circuit_model``
 
 Review of the first transistor build
 ------------------------------------
@@ -110,9 +113,11 @@ through an ideal model of the converter. None broke a row at the time.
      - ``staircase`` rows as before
    * - The noise budget left out the feedback factor of the summing node.
      - minor
-     - Not built yet. The model will refer comparator noise, offset and overshoot to the input through
-       1/beta at each transfer, with beta from a block run.
-     - ``model_sndr`` (pending)
+     - The model refers comparator noise, offset and overshoot to the residue through 1/beta at each
+       transfer. beta is the summing node's slope over vout's slope in ``block_tdc_delay`` (0.324 at
+       tt). With it the model reads 58.5, 58.5 and 57.7 dB at tt, ss_cold and ff_hot (``model``,
+       worst of 8 seeds).
+     - ``model_sndr``
    * - One conversion cost 160 s of CPU and a sign-off 285 to 359 CPU minutes, and a top-plate latch
        flipped in one 0.58 ns step under Gear trtol 1 with KLU (962 against 896).
      - blocks CI on two cores
