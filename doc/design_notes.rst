@@ -500,6 +500,50 @@ pair in the comparators is drawn that way, and the two bit comparators are separ
 each sample gives them different offsets. Over 30 samples at tt their offsets are 1.9 +- 9.7 mV (the
 vrn comparator) and 3.9 +- 11.0 mV (the vrp comparator), at most 30.6 mV (``block_bit_comparator``).
 
+Model
+-----
+
+**Thresholds without redundancy.** The model was first tried on a hand-written measurement set with
+vrp and vrn at vcm plus and minus 0.25 V, and with bit-comparator offsets drawn at the measured spread
+its SNDR fell to 38.8 dB (tt, 8 seeds): a residue a few mV past 0.5 V then grows at every later
+transfer instead of being corrected. The benches' thresholds are vcm plus and minus 0.125 V, and the
+model now refuses a set whose thresholds lie more than 0.2 V from vcm.
+
+**The tenth digit has no redundancy.** Bit-comparator offsets inside 125 mV change D by at most its last
+unit, but the tenth digit moves each code edge that it decides by its offset over 0.5 V an LSB (the
+ninth residue's slope). On an ideal model 100 mV offsets cost 0.2 to 0.9 dB of SNDR and 30 mV less than
+0.1 dB, so the drawn offsets cost nothing measurable.
+
+**Overshoot counted once.** The residue lines of the stage run already hold the fine overshoot at the
+residues they were taken at, about 3.6 mV at tt. The model fits a line to its own overshoot over that
+span and takes it out of the measured gain and intercepts, so it returns the measured lines within
+2 uV and adds only the overshoot's curvature with the fine slope. The slope falls as vout rises in
+``block_ramps`` (0.316 V/us at 0.45 V to 0.301 V/us at 0.95 V, tt), and the measurement set carries
+that profile.
+
+**A planted fault through the model.** A C1 unit of pair A left unconnected in the drawn core (its
+bottom plate on no track) makes C2/C1 of pair A 1.339 and the stage gain of A's transfers 2.33, and
+the model reads 21.8 dB at tt (``model``, extracted core with the fault applied by hand). It is the
+planted fault ``fault_circuit_model``. The same slip in the schematic of the core would not reach any
+bench, because every bench simulates the extraction.
+
+Controller
+----------
+
+**Hold repair stopped the controller's flow.** The first run of the stock OpenROAD flow on
+``cbsc_ctrl`` (slow and fast libraries, 5 % derate) stopped in clock-tree synthesis with RSZ-0060
+after 101 hold buffers. 84 endpoints were still short of hold by up to 2.07 ns, the worst at the reset
+pin of the ``xfer_b`` register. The constraints applied the 1 ns clock uncertainty to hold as well as
+setup, and the analog inputs and reset may change right at the edge (a minimum input delay of 0), so
+every input path needed more than a nanosecond of added delay. The uncertainty is now 1 ns for setup
+and 0.1 ns for hold. The clock-tree step then adds 3 hold buffers, and the routed block has 0.12 ns of
+hold slack at the fast library (``controller_flow``, 1.95 V and 100 C).
+
+**A sample taken during reset.** The controller's registers start unknown, and reset takes track from
+x to 0. A process waiting on ``negedge track`` sees that as a falling edge, so the behavioural stage
+sampled vin once during reset. The first behavioural testbench counted that sample, paired every code
+with the input before it, and read 14 failures. It now counts samples only while rst_n is high.
+
 Crossed corners
 ---------------
 
