@@ -228,8 +228,8 @@ def digits_of(parameters, vin, rng=None, vin_at_strobe=None):
 
 # Bench functions
 
-def sndr_over_seeds(parameters, seeds=range(1, 9), points=2048):
-    """Worst SNDR over mismatch seeds, with that seed's SNR, SFDR and ENOB, on a sine near fs/10."""
+def seed_records(parameters, seeds, points):
+    """The sine record near fs/10 and, for each mismatch seed, its codes and their figures."""
     record = sine_record(points, parameters.vcm_v, strobe_delay_s=FIRST_STROBE_DELAY_S)
     results = []
     for seed in seeds:
@@ -237,10 +237,18 @@ def sndr_over_seeds(parameters, seeds=range(1, 9), points=2048):
         codes = convert(drawn, record.vin, np.random.default_rng([seed, 1]), record.vin_at_strobe)
         figures = analyse(codes, record.cycles)
         figures["seed"] = seed
+        figures["codes"] = codes
         results.append(figures)
     if not results:
         raise ValueError("no mismatch seeds given")
-    return min(results, key=lambda figures: figures["sndr_db"])
+    return record, results
+
+
+def sndr_over_seeds(parameters, seeds=range(1, 9), points=2048):
+    """Worst SNDR over mismatch seeds, with that seed's SNR, SFDR and ENOB, on a sine near fs/10."""
+    _, results = seed_records(parameters, seeds, points)
+    worst = min(results, key=lambda figures: figures["sndr_db"])
+    return {name: value for name, value in worst.items() if name != "codes"}
 
 
 def staircase_codes(parameters, inputs):

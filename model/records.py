@@ -8,8 +8,7 @@ import tomllib
 
 import numpy as np
 
-from model.cbsc_model import FIRST_STROBE_DELAY_S, MeasurementError, Parameters, convert, sndr_over_seeds
-from model.spectrum import analyse, sine_record
+from model.cbsc_model import MeasurementError, Parameters, convert, seed_records, sndr_over_seeds
 
 COMMAND = "make model-records"
 LIMITS = "signoff/cbsc_adc.limits.toml"
@@ -39,19 +38,6 @@ def find_sets(folder):
             except (OSError, json.JSONDecodeError) as problem:
                 found[path] = MeasurementError(f"{path}: cannot be read as JSON ({problem})")
     return found
-
-
-def spectra(parameters):
-    """Each seed's figures on the long record, with noise and mismatch."""
-    record = sine_record(SPECTRUM_POINTS, parameters.vcm_v, strobe_delay_s=FIRST_STROBE_DELAY_S)
-    rows = []
-    for seed in SEEDS:
-        drawn = parameters.with_mismatch(seed)
-        codes = convert(drawn, record.vin, np.random.default_rng([seed, 1]), record.vin_at_strobe)
-        figures = analyse(codes, record.cycles)
-        figures["seed"] = seed
-        rows.append(figures)
-    return record, rows
 
 
 def code_density(parameters, seed):
@@ -110,7 +96,7 @@ def spectrum_rows(codes, group=8):
 
 def write_record(arguments, parameters, path, data, others=()):
     """The corner's spectrum and linearity records, as lists of lines."""
-    record, rows = spectra(parameters)
+    record, rows = seed_records(parameters, SEEDS, SPECTRUM_POINTS)
     worst = min(rows, key=lambda row: row["sndr_db"])
     bench = sndr_over_seeds(parameters, SEEDS)
     density = code_density(parameters, worst["seed"])
@@ -119,8 +105,6 @@ def write_record(arguments, parameters, path, data, others=()):
     corner = data["corner"]
     common = header(arguments) + source_lines(path, data, others)
 
-    drawn = parameters.with_mismatch(worst["seed"])
-    codes = convert(drawn, record.vin, np.random.default_rng([worst["seed"], 1]), record.vin_at_strobe)
     spectrum = common + [
         f"# {SPECTRUM_POINTS} points, no window, noise and capacitor and bit-comparator mismatch of each of the "
         f"seeds {SEEDS.start} to {SEEDS.stop - 1}; the figures and the bins are those of the worst seed "
@@ -138,7 +122,7 @@ def write_record(arguments, parameters, path, data, others=()):
         f"# sfdr_db = {worst['sfdr_db']:.3f}",
         f"# enob = {worst['enob']:.4f}",
         "# columns = frequency_hz power_dbfs",
-    ] + [f"{frequency:.3f} {power:.2f}" for frequency, power in spectrum_rows(codes)]
+    ] + [f"{frequency:.3f} {power:.2f}" for frequency, power in spectrum_rows(worst["codes"])]
 
     linearity = common + [
         f"# Slow ramp over the range and {OVERDRIVE_CODES} codes beyond each end, {SAMPLES_PER_CODE} samples a "
