@@ -521,6 +521,13 @@ span and takes it out of the measured gain and intercepts, so it returns the mea
 ``block_ramps`` (0.316 V/us at 0.45 V to 0.301 V/us at 0.95 V, tt), and the measurement set carries
 that profile.
 
+**Model against transistors.** With one measurement set a corner, the model's staircase matches the
+transistors' on 7 of 8 codes at tt and at ss_cold and on 5 of 8 at ff_hot, and no code is more than one
+apart (``signoff sim`` of ``agreement`` at the three corners, extracted core). Each miss sits on a code
+edge. At ff_hot the model reads one code high on three inputs, as an input-referred offset of about
+0.5 mV between the stage run's lines and the converter would do; where such an offset comes from has
+not been found. The row allows one code, so a larger offset of that kind would break it.
+
 **A planted fault through the model.** A C1 unit of pair A left unconnected in the drawn core (its
 bottom plate on no track) makes C2/C1 of pair A 1.339 and the stage gain of A's transfers 2.33, and
 the model reads 21.8 dB at tt (``model``, extracted core with the fault applied by hand). It is the
