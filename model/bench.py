@@ -46,8 +46,15 @@ def measurement_set(folder, header, netlist):
     return measurements
 
 
+def model_parameters(measurements):
+    parameters = Parameters.from_measurements(measurements)
+    for note in parameters.notes:
+        print(f"note: {note}")
+    return parameters
+
+
 def sndr(folder, header, netlist):
-    parameters = Parameters.from_measurements(measurement_set(folder, header, netlist))
+    parameters = model_parameters(measurement_set(folder, header, netlist))
     result = sndr_over_seeds(parameters)
     print(f"worst of the mismatch seeds: seed {result['seed']}")
     print(f"sndr_db = {result['sndr_db']:.2f}")
@@ -64,7 +71,7 @@ def agreement(folder, header, netlist):
         inputs, transistor = staircase.result()
         measurements = measured.result()
 
-    model = staircase_codes(Parameters.from_measurements(measurements), inputs)
+    model = staircase_codes(model_parameters(measurements), inputs)
     if len(model) != len(transistor):
         raise RecordError(f"the model gave {len(model)} codes for {len(transistor)} transistor codes")
     differences = []

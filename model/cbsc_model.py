@@ -83,6 +83,7 @@ class Parameters:
     ratio_error_a: float = 0.0
     ratio_error_b: float = 0.0
     mismatch_seed: object = None
+    notes: tuple = ()
 
     @classmethod
     def from_measurements(cls, data):
@@ -342,7 +343,8 @@ def _from_measurements(data):
         raise MeasurementError(f"measurement set: core.units_per_capacitor = {units} is not a whole number")
     units = int(units)
     # The core's own C2/C1 only checks the gains, because the residue lines come from the same core and
-    # already carry it.
+    # already carry it. A gain far from 1 + C2/C1 means the stage run's transfers did not follow the
+    # capacitors (a clipped residue, say); the model still takes the measured lines and says so.
     core_ratio = {pair: _number(data, "core", f"c2_over_c1_{pair}", low=0.5, high=2.0) for pair in "ab"}
 
     # The delay at the fine crossing is split into a fixed part, the level-translation delay, taken as the
@@ -372,13 +374,13 @@ def _from_measurements(data):
     k, o = np.polyfit(span, transfer_error(partial, vcm + span), 1)
 
     lines = {}
+    notes = []
     for kind in KINDS:
         gain = _number(data, "residue", kind, "gain", low=1.5, high=2.5)
         pair = TRANSFERRING_PAIR[kind]
         if abs(gain - 1.0 - core_ratio[pair]) > 0.05:
-            raise MeasurementError(
-                f"measurement set: residue.{kind}.gain = {gain} disagrees with 1 + C2/C1 of pair "
-                f"{pair.upper()} ({1.0 + core_ratio[pair]}) by more than 0.05")
+            notes.append(f"residue.{kind}.gain = {gain:.4f} differs from 1 + C2/C1 of pair {pair.upper()} "
+                         f"({1.0 + core_ratio[pair]:.4f}) by more than 0.05; the model takes the measured gain")
         intercepts = {"0": _number(data, "residue", kind, "intercept_v", "0", low=-0.2, high=0.2)}
         if kind != "first":
             intercepts["1"] = _number(data, "residue", kind, "intercept_v", "1", low=-1.0, high=-0.1)
@@ -397,4 +399,4 @@ def _from_measurements(data):
         transfers[kind] = Transfer(pair=TRANSFERRING_PAIR[kind], ratio=float(gain / (1 - k) - 1.0),
                                    offset_v=float((intercepts["0"] + o) / (1 - k)),
                                    step_hi_v=float(step_hi), step_lo_v=float(step_lo))
-    return dataclasses.replace(partial, **transfers)
+    return dataclasses.replace(partial, notes=tuple(notes), **transfers)

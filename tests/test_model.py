@@ -383,6 +383,15 @@ def test_garbled_measurement_set_fails():
         Parameters.from_measurements(measurements("measurements_garbled.json"))
 
 
+def test_a_gain_away_from_the_capacitor_ratio_is_noted():
+    """A stage whose measured gain is not 1 + C2/C1 is still modelled from its lines, with a note."""
+    data = copy.deepcopy(measurements())
+    data["core"]["c2_over_c1_b"] = 1.2
+    parameters = Parameters.from_measurements(data)
+    assert len(parameters.notes) == 1 and "pair B" in parameters.notes[0]
+    assert Parameters.from_measurements(measurements()).notes == ()
+
+
 @pytest.mark.parametrize("path, value", [
     (("residue", "first", "gain"), "2.0"),
     (("residue", "b_to_a", "gain"), 200.0),
@@ -392,7 +401,7 @@ def test_garbled_measurement_set_fails():
     (("comparator", "fine_delay_s"), float("nan")),
     (("references", "vrp_v"), 1.15),
     (("core", "units_per_capacitor"), 4.5),
-    (("core", "c2_over_c1_b"), 1.2),
+    (("core", "c2_over_c1_b"), 5.0),
 ])
 def test_garbled_figures_fail(path, value):
     data = copy.deepcopy(measurements())
