@@ -529,10 +529,15 @@ edge. At ff_hot the model reads one code high on three inputs, as an input-refer
 not been found. The row allows one code, so a larger offset of that kind would break it.
 
 **A planted fault through the model.** A C1 unit of pair A left unconnected in the drawn core (its
-bottom plate on no track) makes C2/C1 of pair A 1.339 and the stage gain of A's transfers 2.33, and
-the model reads 21.8 dB at tt (``model``, extracted core with the fault applied by hand). It is the
-planted fault ``fault_circuit_model``. The same slip in the schematic of the core would not reach any
-bench, because every bench simulates the extraction.
+bottom plate on no track) makes C2/C1 of pair A 1.339 and the stage gain of A's transfers 2.33, and the
+model reads 21.8 dB at tt (``model``, extracted core with the fault applied by hand). It is the planted
+fault ``fault_circuit_model``. In the first clean-clone run the fault was not counted as caught: at
+ss_cold the stage run's A-to-B gain (2.21) was more than 0.05 from 1 + C2/C1 (2.34), which was not
+looked into further, and the model refused the set, so the bench gave no figure there and the row was an
+error rather than a miss. The model now notes such a gain and takes the measured lines, and the faulty
+core reads 21.8, 23.8 and 21.0 dB at tt, ss_cold and ff_hot (the model on that run's measurement sets).
+The same slip in the schematic of the core would not reach any bench, because every bench simulates the
+extraction.
 
 Controller
 ----------
