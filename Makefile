@@ -51,7 +51,7 @@ crossed:
 
 # long model records from the model bench's measurement sets of the last sign-off run: a missing or
 # unreadable set still writes its corner's record
-MODEL_RUNS ?= build/signoff/cbsc_adc
+MODEL_RUNS ?= build/signoff/cbsc_adc/spec
 
 model-records: setup
 	$(PYTHON) -m model.records $(MODEL_RUNS) --out doc/records

@@ -16,6 +16,7 @@ SEEDS = range(1, 9)
 SPECTRUM_POINTS = 16384
 SAMPLES_PER_CODE = 256
 OVERDRIVE_CODES = 4
+SET_NAME = "measurements.json"
 
 
 def expected_corners(limits=LIMITS):
@@ -24,12 +25,12 @@ def expected_corners(limits=LIMITS):
 
 
 def find_sets(folder):
-    """Measurement sets under folder: every JSON file but signoff's own report, as {path: dict or error}."""
+    """Measurement sets that the model benches wrote under folder, as {path: dict or error}."""
     found = {}
     for top, folders, names in os.walk(folder):
         folders.sort()
         for name in sorted(names):
-            if not name.endswith(".json") or name == "report.json":
+            if name != SET_NAME:
                 continue
             path = os.path.join(top, name)
             try:
@@ -153,7 +154,7 @@ def save(folder, corner, records):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run_folder", nargs="?", default="build/signoff/cbsc_adc")
+    parser.add_argument("run_folder", nargs="?", default="build/signoff/cbsc_adc/spec")
     parser.add_argument("--out", default="doc/records")
     parser.add_argument("--limits", default=LIMITS)
     arguments = parser.parse_args(argv)

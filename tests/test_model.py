@@ -463,6 +463,19 @@ def datasheet_module():
     return module
 
 
+def test_records_read_only_the_model_benches_sets(tmp_path):
+    run = tmp_path / "run"
+    (run / "model" / "tt").mkdir(parents=True)
+    (run / "model" / "tt" / "measurements.json").write_text(json.dumps(measurements()))
+    (run / "controller_flow" / "logs").mkdir(parents=True)
+    (run / "controller_flow" / "logs" / "6_report.json").write_text(json.dumps({"corner": None}))
+    result = run_records(run, tmp_path / "records")
+    assert sorted(path.name for path in (tmp_path / "records").iterdir()) == sorted(
+        f"{corner}_{kind}.txt" for corner in ("tt", "ss_cold", "ff_hot") for kind in ("linearity", "spectrum"))
+    assert "# failed = " not in (tmp_path / "records" / "tt_spectrum.txt").read_text()
+    assert result.returncode != 0
+
+
 def test_records_refuse_two_different_sets_for_one_corner(tmp_path):
     run = tmp_path / "run"
     other = measurements()

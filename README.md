@@ -30,8 +30,9 @@ next conversion.
 
 ## Results
 
-Every figure comes from the clean-clone run of `.ci/run` that went with this version (`signoff run
-signoff/cbsc_adc.toml`, on the bench named). The converter and block benches simulate the extracted
+Every figure comes from the clean-clone run of `.ci/run` of the design at f348a2e (`signoff run
+signoff/cbsc_adc.toml`, on the bench named), and the model's long records from that run's measurement
+sets (`make model-records`); later commits change documents and the records' file search only. The converter and block benches simulate the extracted
 core (capacitance only) with every other block as its schematic; signoff's status column calls such a
 run schematic, because not every block is drawn. Rows marked missed are in `signoff/pending`.
 
@@ -45,14 +46,14 @@ run schematic, because not every block is drawn. Rows marked missed are in `sign
 | Code change with 20 mVpp, 1 MHz on avdd | at most 1 LSB rms | 0.6124 (tt), 0.5 (ss_cold), 0.3536 (ff_hot) LSB rms | `supply_ripple` | met on the schematic |
 | Mean analog supply current | at most 90 uA | 67.47 (tt) uA | `supply_current` | met on the schematic |
 | Mean analog supply current, stretch | at most 60 uA | 67.47 (tt) uA | `supply_current` | missed on the schematic (stretch) |
-| Model SNDR near fs/10 | at least 52 dB |  |  | not measured |
-| Model SNDR near fs/10, stretch | at least 58 dB |  |  | not measured (stretch) |
-| Model against transistors on the staircase | at most 1 LSB |  |  | not measured |
-| Controller bench failures | at most 0 |  |  | not measured |
-| Controller outputs unknown after reset | at most 0 |  |  | not measured |
-| Controller routing violations | at most 0 |  |  | not measured |
-| Controller setup slack | at least 0 ns |  |  | not measured |
-| Controller hold slack | at least 0 ns |  |  | not measured |
+| Model SNDR near fs/10 | at least 52 dB | 58.46 (tt), 58.5 (ss_cold), 57.74 (ff_hot) dB | `model` | met on the schematic |
+| Model SNDR near fs/10, stretch | at least 58 dB | 58.46 (tt), 58.5 (ss_cold), 57.74 (ff_hot) dB | `model` | missed on the schematic (stretch) |
+| Model against transistors on the staircase | at most 1 LSB | 1 (tt), 1 (ss_cold), 1 (ff_hot) LSB | `agreement` | met on the schematic |
+| Controller bench failures | at most 0 | 0 (tt) | `controller_bench` | met |
+| Controller outputs unknown after reset | at most 0 | 0 (tt) | `controller_reset` | met |
+| Controller routing violations | at most 0 | 0 (tt) | `controller_flow` | met |
+| Controller setup slack | at least 0 ns | 90.43 (tt) ns | `controller_flow` | met |
+| Controller hold slack | at least 0 ns | 0.1207 (tt) ns | `controller_flow` | met |
 | Later conversions at a different input | at most 3 LSB | 0 (tt), 0.726 (ss_cold), 0.607 (ff_hot) LSB | `staircase` | met on the schematic |
 | Margin from S to the next edge | at least 100 ns | 349.7 (tt), 177.8 (ss_cold), 400.9 (ff_hot) ns | `staircase` | met on the schematic |
 | Preset start after the C2 reference switch closes | at least 0 ns | 0.7873 (tt), 1.24 (ss_cold), 0.5927 (ff_hot) ns | `staircase` | met on the schematic |
@@ -78,8 +79,8 @@ run schematic, because not every block is drawn. Rows marked missed are in `sign
 | Longer preset one-shot | at most 80 ns | 39.64 (tt), 51.78 (ss_cold), 36.52 (ff_hot) ns | `block_preset` | met on the schematic |
 | Load switch path from vout to a bottom plate | at most 1500 ohm | 627.4 (tt), 1486 (ss_cold), 436.2 (ff_hot) ohm | `core_ron` (cbsc_core) | met |
 | C2/C1 of the worse pair, nominal | at most 0.3 % | 0.1353 (tt), 0.1189 (ss_cold), 0.1548 (ff_hot) % | `core_ratio` (cbsc_core) | met |
-| Code density from the model | | no record |  | not judged by sign-off |
-| SNDR of the model's long record | | no record |  | not judged by sign-off |
+| Code density from the model | | INL +0.43 / -0.27 LSB, DNL +0.11 / -0.23 LSB (tt); INL +0.38 / -0.26 LSB, DNL +0.13 / -0.20 LSB (ss_cold); INL +0.61 / -0.44 LSB, DNL +0.13 / -0.37 LSB (ff_hot) | model (`doc/records`) | not judged by sign-off |
+| SNDR of the model's long record | | 58.5 dB (tt), 58.5 dB (ss_cold), 57.7 dB (ff_hot) | model (`doc/records`) | not judged by sign-off |
 <!-- results: end -->
 
 The drawn core alone (`signoff run signoff/cbsc_core.toml`, extracted) passes DRC, LVS and its own
@@ -160,9 +161,10 @@ numpy, which `.ci/run` installs. `make datasheet` and `make plots` also need mat
 | `make crossed` | runs the block benches at eight crossed corners (`corners/crossed.toml`, outside CI) and writes the record in `doc/crossed_corners.rst` |
 
 One conversion takes about 204 s of CPU at tt (Gear trtol 0.5 with the KLU solver, extracted core).
-The clean-clone run of `.ci/run` took 51 minutes on 8 cores and 364 CPU minutes, far over the 200 we
-aim at (a staircase of eight conversions takes about 30 CPU minutes); the design notes (Simulation)
-give the profile, and the overrun is in `signoff/pending`.
+The clean-clone run of `.ci/run` of this design took 66 minutes on 8 cores and 415 CPU minutes, about
+twice the 200 we aim at: the staircase of eight conversions takes about 30 CPU minutes a run, and the
+agreement bench runs it again at every corner. The design notes (Simulation) give the profile, and the
+overrun is in `signoff/pending`.
 
 ## Ports
 

@@ -87,14 +87,14 @@ verdict on the row, and the open rows are listed with their reasons in `signoff/
 | Code change with 20 mVpp, 1 MHz on avdd | at most 1 | 0.6124 | 0.5 | 0.3536 | LSB rms | `supply_ripple` | schematic | met on the schematic |
 | Mean analog supply current | at most 90 | 67.47 |  |  | uA | `supply_current` | schematic | met on the schematic |
 | Mean analog supply current, stretch | at most 60 | 67.47 |  |  | uA | `supply_current` | schematic | missed on the schematic (stretch) |
-| Model SNDR near fs/10 | at least 52 |  |  |  | dB | `model` | not run | not measured |
-| Model SNDR near fs/10, stretch | at least 58 |  |  |  | dB | `model` | not run | not measured (stretch) |
-| Model against transistors on the staircase | at most 1 |  |  |  | LSB | `agreement` | not run | not measured |
-| Controller bench failures | at most 0 |  |  |  |  | `controller_bench` | not run | not measured |
-| Controller outputs unknown after reset | at most 0 |  |  |  |  | `controller_reset` | not run | not measured |
-| Controller routing violations | at most 0 |  |  |  |  | `controller_flow` | not run | not measured |
-| Controller setup slack | at least 0 |  |  |  | ns | `controller_flow` | not run | not measured |
-| Controller hold slack | at least 0 |  |  |  | ns | `controller_flow` | not run | not measured |
+| Model SNDR near fs/10 | at least 52 | 58.46 | 58.5 | 57.74 | dB | `model` | schematic | met on the schematic |
+| Model SNDR near fs/10, stretch | at least 58 | 58.46 | 58.5 | 57.74 | dB | `model` | schematic | missed on the schematic (stretch) |
+| Model against transistors on the staircase | at most 1 | 1 | 1 | 1 | LSB | `agreement` | schematic | met on the schematic |
+| Controller bench failures | at most 0 | 0 |  |  |  | `controller_bench` | extracted | met |
+| Controller outputs unknown after reset | at most 0 | 0 |  |  |  | `controller_reset` | extracted | met |
+| Controller routing violations | at most 0 | 0 |  |  |  | `controller_flow` | extracted | met |
+| Controller setup slack | at least 0 | 90.43 |  |  | ns | `controller_flow` | extracted | met |
+| Controller hold slack | at least 0 | 0.1207 |  |  | ns | `controller_flow` | extracted | met |
 | Later conversions at a different input | at most 3 | 0 | 0.726 | 0.607 | LSB | `staircase` | schematic | met on the schematic |
 | Margin from S to the next edge | at least 100 | 349.7 | 177.8 | 400.9 | ns | `staircase` | schematic | met on the schematic |
 | Preset start after the C2 reference switch closes | at least 0 | 0.7873 | 1.24 | 0.5927 | ns | `staircase` | schematic | met on the schematic |
@@ -130,15 +130,17 @@ The drawn core is also checked alone on its extraction, with its own limits:
 
 The Python model takes its parameters from block runs at each corner and converts records too long for
 transistor simulation. INL and DNL come from a code-density run over every code, and the spectrum from
-a long coherent record. The model has written no record yet, so this section has no figures.
+a long coherent record. Every corner has both records.
 
 | Corner | INL (LSB) | DNL (LSB) | SNDR (dB) | SNR (dB) | SFDR (dB) | ENOB (bits) | Input |
 |---|---|---|---|---|---|---|---|
-| tt |  |  |  |  |  |  |  |
-| ss_cold |  |  |  |  |  |  |  |
-| ff_hot |  |  |  |  |  |  |  |
+| tt | +0.43 / -0.27 | +0.11 / -0.23 | 58.5 | 58.8 | 70.4 | 9.43 | 9.991 kHz at -0.5 dBFS, 16384 points |
+| ss_cold | +0.38 / -0.26 | +0.13 / -0.20 | 58.5 | 58.8 | 71.1 | 9.42 | 9.991 kHz at -0.5 dBFS, 16384 points |
+| ff_hot | +0.61 / -0.44 | +0.13 / -0.37 | 57.7 | 58.4 | 66.2 | 9.29 | 9.991 kHz at -0.5 dBFS, 16384 points |
 
-There is no model record to plot yet.
+![INL and DNL from the model](datasheet_linearity.png)
+
+![Model spectrum at tt](datasheet_spectrum.png)
 
 ## Power and figure of merit
 
@@ -146,14 +148,18 @@ Power is the mean avdd current of the `supply_current` bench times the supply, 1
 clock input, the bias current into ibias and the controller's own supply are not included. We
 use the figure of merit of the thesis *A Comparator-Based Switched-Capacitor Pipelined
 Analog-to-Digital Converter* (section 6.3.1), P / (2 f_in 2^ENOB), with f_in at half the sampling rate.
-For this converter it is not computed, because the model has no spectrum at tt. The prototype column is the thesis' summary of its measured
+For this converter it is 1.76 pJ/step; at the prototype's 0.8 pJ/step our ENOB would allow 55.1 uW. The prototype column is the thesis' summary of its measured
 converter (section 6.3.4, table 6.1).
 
 | Figure | This converter | Thesis prototype |
 |---|---|---|
 | Sampling rate | 100 kS/s | 7.9 MS/s |
 | Power | 121.4 uW (avdd, 67.47 uA at 1.8 V, tt) | 2.5 mW |
-| Figure of merit | not computed (no model spectrum) | 0.8 pJ/step |
+| SNDR | 58.5 dB (model, tt) | 52 dB |
+| ENOB | 9.43 bits (model, tt) | 8.6 bits |
+| Figure of merit | 1.76 pJ/step | 0.8 pJ/step |
+| INL | +0.43 / -0.27 LSB (model, tt) | +1.59 / -1.13 LSB |
+| DNL | +0.11 / -0.23 LSB (model, tt) | +0.33 / -0.28 LSB |
 
 ## Area
 
