@@ -6,12 +6,11 @@ gives the SNDR is the model that is compared with the transistors. Mismatch seed
 
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from measure.codes import pair_codes
 from measure.records import RecordError, read_codes, read_samples
 from model import params
-from model.cbsc_model import Parameters, sndr_over_seeds, staircase_codes
+from model.cbsc_model import Parameters, sndr_over_seeds, staircase_codes, unrounded_codes
 
 CONTROLLER = "cbsc_ctrl.vvp"
 
@@ -64,21 +63,24 @@ def sndr(folder, header, netlist):
 
 
 def agreement(folder, header, netlist):
-    # the transistor staircase and the block runs side by side, one thread each
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        staircase = pool.submit(transistor_staircase, os.path.join(folder, "staircase"), header, netlist)
-        measured = pool.submit(measurement_set, folder, header, netlist)
-        inputs, transistor = staircase.result()
-        measurements = measured.result()
+    # the transistor staircase, then the block runs, one ngspice at a time
+    inputs, transistor = transistor_staircase(os.path.join(folder, "staircase"), header, netlist)
+    parameters = model_parameters(measurement_set(folder, header, netlist))
 
-    model = staircase_codes(model_parameters(measurements), inputs)
+    model = staircase_codes(parameters, inputs)
+    unrounded = unrounded_codes(parameters, inputs)
     if len(model) != len(transistor):
         raise RecordError(f"the model gave {len(model)} codes for {len(transistor)} transistor codes")
-    differences = []
-    for k, (vin, ours, theirs) in enumerate(zip(inputs, model, transistor), 1):
-        differences.append(abs(ours - theirs))
-        print(f"conversion {k}: vin {vin:.5f} V, transistors {theirs}, model {ours}")
-    print(f"max_code_difference_lsb = {max(differences)}")
+    print(comparison(inputs, transistor, model, unrounded))
+    print(f"max_code_difference_lsb = {max(abs(ours - theirs) for ours, theirs in zip(model, transistor))}")
+
+
+def comparison(inputs, transistor, model, unrounded):
+    """One line a conversion: the input, both codes, and the model's D/2 before rounding."""
+    lines = []
+    for k, (vin, theirs, ours, real) in enumerate(zip(inputs, transistor, model, unrounded), 1):
+        lines.append(f"conversion {k}: vin {vin:.5f} V, transistors {theirs}, model {ours} (D/2 {real:.2f})")
+    return "\n".join(lines)
 
 
 def main(argv):

@@ -194,6 +194,23 @@ def convert(parameters, vin, rng=None, vin_at_strobe=None):
 
 def digits_of(parameters, vin, rng=None, vin_at_strobe=None):
     """The ten digits of each conversion, as an array of one row a conversion."""
+    return _conversion(parameters, vin, rng, vin_at_strobe)[0]
+
+
+def unrounded_codes(parameters, vin):
+    """Noise-free D/2 before rounding, as real numbers: the tenth digit replaced by the ninth residue.
+
+    With exact transfers the ninth residue r9 carries vin - vcm with weight 2^-9, so D/2 - d10/2 + 2 r9/V
+    is 1024 (vin - 0.4 V), the input in LSB above the bottom of the range. The tenth digit rounds 2 r9/V to a half, so the code D >> 1 steps where this
+    figure crosses a whole number less a quarter.
+    """
+    digits, residue = _conversion(parameters, vin)
+    total = 1024 + digits @ (2 ** np.arange(9, -1, -1, dtype=np.int64))
+    return (total - digits[:, -1]) / 2 + residue * 1024 / 2 ** 9
+
+
+def _conversion(parameters, vin, rng=None, vin_at_strobe=None):
+    """Digits of each conversion, and the ninth residue, relative to vcm, that decided the tenth."""
     vin = np.atleast_1d(np.asarray(vin, dtype=float))
     strobed = vin if vin_at_strobe is None else np.atleast_1d(np.asarray(vin_at_strobe, dtype=float))
     kt_over_c = math.sqrt(BOLTZMANN * parameters.temperature_k / parameters.pair_capacitance_f)
@@ -224,7 +241,7 @@ def digits_of(parameters, vin, rng=None, vin_at_strobe=None):
         # the bit comparators see vout after S, the held residue above vcm
         digits.append(np.where(timeout, 1, decide(parameters, parameters.vcm_v + residue)))
 
-    return np.stack(digits, axis=-1)
+    return np.stack(digits, axis=-1), residue
 
 
 # Bench functions

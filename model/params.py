@@ -4,7 +4,6 @@ import json
 import os
 import re
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 
 from measure.core import ratios, read_tagged
 from measure.linefit import fit_groups, fit_line
@@ -12,7 +11,6 @@ from measure.records import RecordError, read_samples
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
-WORKERS = 3
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
 
 # block decks and the figures the model takes from each
@@ -151,12 +149,14 @@ def stage_lines(log, vcm):
 
 
 def measure(folder, header, netlist, corner):
-    """Run every block deck and the stage run, and return the measurement set of this corner."""
-    jobs = {name: (os.path.join(folder, name), deck_text(os.path.join(ROOT, "benches", f"{name}.sp"),
-                                                          header, netlist))
-            for name in BLOCKS}
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        logs = dict(zip(jobs, pool.map(lambda job: run_deck(*job), jobs.values())))
+    """Run every block deck and the stage run, and return the measurement set of this corner.
+
+    The decks run one after another, because signoff already runs benches and corners side by side.
+    """
+    logs = {}
+    for name in BLOCKS:
+        text = deck_text(os.path.join(ROOT, "benches", f"{name}.sp"), header, netlist)
+        logs[name] = run_deck(os.path.join(folder, name), text)
     measurements = assemble(logs, corner)
     measurements["netlist"] = describe(netlist)
     return measurements

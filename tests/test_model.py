@@ -10,8 +10,9 @@ import sys
 import numpy as np
 import pytest
 
+from model.bench import comparison
 from model.cbsc_model import (FIRST_STROBE_DELAY_S, MeasurementError, Parameters, Transfer, code_of, convert,
-                              decide, digits_of, sndr_over_seeds, staircase_codes, transfer)
+                              decide, digits_of, sndr_over_seeds, staircase_codes, transfer, unrounded_codes)
 from model.records import code_density
 from model.spectrum import analyse, prime_cycles, sine_record
 
@@ -369,6 +370,36 @@ def test_staircase_codes_of_the_bench_inputs():
     assert all(isinstance(code, int) for code in codes)
     assert np.abs(np.array(codes) - ideal_quantiser(np.array(inputs))).max() <= 1
     assert staircase_codes(nominal(), inputs) == codes
+
+
+# unrounded codes of the agreement bench
+
+def test_unrounded_code_of_an_ideal_converter_is_the_input_in_lsb():
+    vin = ramp(2001)
+    parameters = ideal(unit_sigma=0.0)
+    assert unrounded_codes(parameters, vin) == pytest.approx(1024 * (vin - 0.4), abs=1e-6)
+
+
+def test_code_steps_a_quarter_below_each_whole_unrounded_code():
+    """The tenth digit rounds D, so D >> 1 reads m from m - 1/4 to m + 3/4 of the unrounded figure."""
+    parameters = ideal(unit_sigma=0.0, bit_offset_hi_v=0.0, bit_offset_lo_v=0.0)
+    vin = 0.4 + (700 + np.array([-0.3, -0.2, 0.0, 0.5, 0.7, 0.8])) / 1024
+    assert list(convert(parameters, vin)) == [699, 700, 700, 700, 700, 701]
+
+
+@pytest.mark.parametrize("offset", [1e-3, -1e-3])
+def test_offset_of_the_first_transfer_moves_the_unrounded_code_by_half_of_it(offset):
+    parameters = ideal(unit_sigma=0.0)
+    parameters = dataclasses.replace(parameters, first=dataclasses.replace(parameters.first, offset_v=offset))
+    vin = np.array([0.5948, 1.2198])
+    moved = unrounded_codes(parameters, vin) - 1024 * (vin - 0.4)
+    assert moved == pytest.approx([offset / 2 / LSB] * 2, abs=1e-3)
+
+
+def test_comparison_prints_both_codes_and_the_unrounded_one():
+    text = comparison([1.3448, 0.5948], [967, 199], [966, 199], [966.7312, 199.4]).splitlines()
+    assert text == ["conversion 1: vin 1.34480 V, transistors 967, model 966 (D/2 966.73)",
+                    "conversion 2: vin 0.59480 V, transistors 199, model 199 (D/2 199.40)"]
 
 
 # measurement sets that must fail
