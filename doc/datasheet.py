@@ -21,6 +21,9 @@ SPECTRUM_COLUMNS = ["frequency_hz", "power_dbfs"]
 LINEARITY_KEYS = ["corner", "method", "inl_max_lsb", "inl_min_lsb", "dnl_max_lsb", "dnl_min_lsb"]
 SPECTRUM_KEYS = ["corner", "fs_hz", "input_hz", "amplitude_dbfs", "points", "sndr_db", "snr_db", "sfdr_db", "enob"]
 NETLISTS = {"schematic": "schematic", "configured": "extracted", "layout": "extracted"}
+# Controller rows, whose figures come from no transistor netlist
+NO_TRANSISTORS = {"controller_bench": "RTL simulation", "controller_reset": "RTL simulation",
+                  "controller_flow": "routed gate netlist"}
 BEGIN_MARK = "<!-- results: written by doc/datasheet.py (make datasheet) -->"
 END_MARK = "<!-- results: end -->"
 
@@ -325,7 +328,22 @@ def corner_cell(row, corner):
 
 
 def netlist_words(row):
+    if row["entries"] and row["bench"] in NO_TRANSISTORS:
+        return NO_TRANSISTORS[row["bench"]]
     return ", ".join(sorted({NETLISTS[entry["netlist"]] for entry in row["entries"]})) or "not run"
+
+
+def status_words(row):
+    """The sign-off run's verdict, without its netlist words where the row ran no transistors."""
+    if row["bench"] in NO_TRANSISTORS:
+        return row["status"].replace(" on the schematic", "")
+    return row["status"]
+
+
+def bench_cell(row, label):
+    if row["bench"] in NO_TRANSISTORS:
+        return f"`{row['bench']}` ({NO_TRANSISTORS[row['bench']]})"
+    return f"`{row['bench']}`{label}"
 
 
 def results_table(run):
@@ -334,7 +352,7 @@ def results_table(run):
              "|---" * (len(corners) + 6) + "|"]
     for row in run.rows():
         cells = [row["title"], row["limit"]] + [corner_cell(row, corner) for corner in corners]
-        cells += [row["unit"], f"`{row['bench']}`{run.bench_label}", netlist_words(row), row["status"]]
+        cells += [row["unit"], f"`{row['bench']}`{run.bench_label}", netlist_words(row), status_words(row)]
         lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
@@ -361,7 +379,7 @@ def readme_lines(runs):
     for run in runs:
         for row in run.rows():
             cells = [row["title"], with_unit(row["limit"], row["unit"]), summary_result(row),
-                     f"`{row['bench']}`{run.bench_label}" if row["entries"] else "", row["status"]]
+                     bench_cell(row, run.bench_label) if row["entries"] else "", status_words(row)]
             lines.append("| " + " | ".join(cells) + " |")
     return lines
 

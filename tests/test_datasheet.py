@@ -70,6 +70,23 @@ def test_known_lines(tmp_path):
     assert "{{" not in sheet
 
 
+def test_controller_rows_say_they_ran_no_transistors(tmp_path):
+    """The controller's figures come from Icarus and the routed flow, whatever netlist signoff records."""
+    folder = setup_case(tmp_path)
+    assert run(folder).returncode == 0
+    sheet = (folder / "out" / "datasheet.md").read_text()
+    assert "| Controller bench failures | at most 0 | 0 |  |  |  | `controller_bench` | RTL simulation | met |" in sheet
+    assert ("| Controller setup slack | at least 0 | 90.43 |  |  | ns | `controller_flow` | routed gate netlist "
+            "| met |") in sheet
+    assert ("| Mean analog supply current | at most 90 | 67.47 |  |  | uA | `supply_current` | schematic "
+            "| met on the schematic |") in sheet
+    readme = (folder / "README.md").read_text()
+    assert "| Controller bench failures | at most 0 | 0 (tt) | `controller_bench` (RTL simulation) | met |" in readme
+    assert ("| Controller setup slack | at least 0 ns | 90.43 (tt) ns | `controller_flow` (routed gate netlist) "
+            "| met |") in readme
+    assert "| Controller outputs unknown after reset | at most 0 |  |  | not measured |" in readme
+
+
 def test_power_and_figure_of_merit(tmp_path):
     """67.4696 uA at 1.8 V is 121.4 uW; at 100 kS/s and 9.5 bits that is 121.4e-6 / (1e5 * 724.1) = 1.68 pJ."""
     folder = setup_case(tmp_path)
