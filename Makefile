@@ -1,10 +1,10 @@
-# CBSC cyclic converter: controller build, one conversion set, tests and sign-off
+# CBSC cyclic converter: controller build, one conversion, the staircase, tests and sign-off
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := ip/cbsc_ctrl.sv benches/cbsc_ctrl_cosim.sv
 
-.PHONY: all convert controller layout setup test check crossed model-records plots behavioural datasheet clean
+.PHONY: all convert staircase controller layout setup test check crossed model-records plots behavioural datasheet clean
 
 all: build/cbsc_ctrl.vvp
 
@@ -16,9 +16,20 @@ build/cbsc_ctrl.vvp: $(RTL)
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/cbsc_core.tcl
 
-# one staircase set at tt, with its codes
-convert: all
-	signoff sim signoff/cbsc_adc.toml staircase --corner tt --samples 0
+build/layout/cbsc_core.gds: layout/cbsc_core.tcl
+	$(MAKE) layout
+
+# one conversion of VIN at tt on the extracted core, with the code of an ideal converter (about 4 minutes)
+VIN ?= 0.75
+
+convert: all build/layout/cbsc_core.gds
+	@echo "one conversion of $(VIN) V at tt on the extracted core, about 4 minutes"
+	signoff sim benches/convert.toml convert --corner tt --samples 0 --at vin_level=$(VIN) --out build/convert
+
+# the eight-code staircase at tt, eight conversions back to back (about 30 CPU minutes)
+staircase: all build/layout/cbsc_core.gds
+	@echo "eight conversions at tt on the extracted core, about 30 minutes"
+	signoff sim signoff/cbsc_adc.toml staircase --corner tt --samples 0 --out build/staircase
 
 # controller alone: its testbench and reset test in Icarus, then the stock flow (about 5 minutes)
 controller:

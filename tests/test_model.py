@@ -10,7 +10,9 @@ import sys
 import numpy as np
 import pytest
 
+from model import params
 from model.bench import comparison
+from model.convert import ideal_code
 from model.cbsc_model import (FIRST_STROBE_DELAY_S, MeasurementError, Parameters, Transfer, code_of, convert,
                               decide, digits_of, sndr_over_seeds, staircase_codes, transfer, unrounded_codes)
 from model.records import code_density
@@ -372,6 +374,40 @@ def test_staircase_codes_of_the_bench_inputs():
     assert staircase_codes(nominal(), inputs) == codes
 
 
+# stage run
+
+def stage_log(path, later_digits=((-1, 1, 0, 0, 0), (-1, 1, 0, 1, 0))):
+    """The stage run's log for an exact stage with a first-transfer offset of 1 mV and later offsets of
+    -0.5 and +0.5 mV."""
+    lines = []
+    for k, vin in enumerate((0.65, 1.15, 0.85, 1.0, 0.95), 1):
+        d2, d3 = later_digits[0][k - 1], later_digits[1][k - 1]
+        held = 2 * (vin - VCM) + 1e-3
+        held_ba = 2 * held - 0.5 * d2 - 0.5e-3
+        held_ab = 2 * held_ba - 0.5 * d3 + 0.5e-3
+        lines += [f"sample {k} {vin}", f"held {k} {held}", f"held_ba {k} {held_ba}", f"step_ba {k} {d2}",
+                  f"held_ab {k} {held_ab}", f"step_ab {k} {d3}"]
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def test_stage_lines_of_an_exact_stage(tmp_path):
+    lines = params.stage_lines(stage_log(tmp_path / "run.log"), VCM)
+    assert lines["first"]["gain"] == pytest.approx(2.0, abs=1e-9)
+    assert lines["first"]["intercept_v"] == pytest.approx({"0": 0.001}, abs=1e-9)
+    assert lines["b_to_a"]["intercept_v"] == pytest.approx({"-1": 0.4995, "0": -0.0005, "1": -0.5005}, abs=1e-9)
+    assert lines["a_to_b"]["intercept_v"]["0"] == pytest.approx(0.0005, abs=1e-9)
+
+
+def test_stage_lines_fail_without_every_digit_or_a_residue(tmp_path):
+    with pytest.raises(params.RecordError, match="b_to_a transfers took digits"):
+        params.stage_lines(stage_log(tmp_path / "run.log", ((0,) * 5, (-1, 1, 0, 1, 0))), VCM)
+    text = (tmp_path / "run.log").read_text()
+    (tmp_path / "run.log").write_text("\n".join(line for line in text.splitlines() if not line.startswith("held 5")))
+    with pytest.raises(ValueError, match="5 x values for 4 y values"):
+        params.stage_lines(str(tmp_path / "run.log"), VCM)
+
+
 # unrounded codes of the agreement bench
 
 def test_unrounded_code_of_an_ideal_converter_is_the_input_in_lsb():
@@ -400,6 +436,52 @@ def test_comparison_prints_both_codes_and_the_unrounded_one():
     text = comparison([1.3448, 0.5948], [967, 199], [966, 199], [966.7312, 199.4]).splitlines()
     assert text == ["conversion 1: vin 1.34480 V, transistors 967, model 966 (D/2 966.73)",
                     "conversion 2: vin 0.59480 V, transistors 199, model 199 (D/2 199.40)"]
+
+
+# ideal code of make convert
+
+@pytest.mark.parametrize("vin, code", [
+    (0.9, 512), (0.75, 358), (0.4 + 700.2 / 1024, 700), (0.4 + 700.8 / 1024, 701), (1.3448, 967),
+    (0.39, 0), (0.4, 0), (1.4, 1023), (1.41, 1023),
+])
+def test_ideal_code_of_known_inputs(vin, code):
+    """D >> 1 of exact digits reads m from m - 1/4 to m + 3/4 LSB above 0.4 V, and clips at both ends."""
+    assert ideal_code(vin) == code
+
+
+def test_ideal_code_is_the_ideal_model():
+    parameters = ideal(unit_sigma=0.0, bit_offset_hi_v=0.0, bit_offset_lo_v=0.0)
+    vin = np.linspace(0.41, 1.39, 997)
+    assert [ideal_code(v) for v in vin] == [int(code) for code in convert(parameters, vin)]
+
+
+def run_convert(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, "-m", "model.convert"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+def test_convert_prints_the_code_and_the_ideal_one(tmp_path):
+    (tmp_path / "run.log").write_text("sample 1 0.75000\n")
+    (tmp_path / "codes.log").write_text("code 10834 357\ncode 20834 512\n")
+    result = run_convert(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "code = 357\nideal_code = 358\n" in result.stdout
+
+
+@pytest.mark.parametrize("run_log, codes", [
+    ("", "code 10834 357\n"),
+    ("sample 1 0.75\nsample 2 0.80\n", "code 10834 357\ncode 20834 400\n"),
+    ("sample 1 0.75\n", "code 10834 three\n"),
+    ("sample 1 0.75\n", None),
+])
+def test_convert_fails_on_a_missing_or_garbled_run(tmp_path, run_log, codes):
+    (tmp_path / "run.log").write_text(run_log)
+    if codes is not None:
+        (tmp_path / "codes.log").write_text(codes)
+    result = run_convert(tmp_path)
+    assert result.returncode != 0
+    assert "convert:" in result.stderr
 
 
 # measurement sets that must fail
