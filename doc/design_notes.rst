@@ -523,10 +523,52 @@ that profile.
 
 **Model against transistors.** With one measurement set a corner, the model's staircase matches the
 transistors' on 7 of 8 codes at tt and at ss_cold and on 5 of 8 at ff_hot, and no code is more than one
-apart (``signoff sim`` of ``agreement`` at the three corners, extracted core). Each miss sits on a code
-edge. At ff_hot the model reads one code high on three inputs, as an input-referred offset of about
-0.5 mV between the stage run's lines and the converter would do; where such an offset comes from has
-not been found. The row allows one code, so a larger offset of that kind would break it.
+apart (``agreement`` at the three corners, extracted core). The bench now prints the model's D/2 before
+rounding beside each code. The tenth digit rounds D, so code m covers D/2 from m - 1/4 to m + 3/4, and
+the staircase inputs, at D/2 = m + 0.48 on an exact converter, sit 0.27 LSB below one edge and 0.73 LSB
+above the other. Every miss is a model D/2 within 0.31 LSB of an edge:
+
+=========  ========  ===========  ==========  ==========
+Corner     Input     Transistors  Model D/2   Model code
+=========  ========  ===========  ==========  ==========
+tt         1.3448 V  967          966.63      966
+ss_cold    1.2198 V  840          839.44      839
+ff_hot     1.3448 V  965          965.95      966
+ff_hot     0.8448 V  453          453.85      454
+ff_hot     0.9698 V  581          581.93      582
+=========  ========  ===========  ==========  ==========
+
+The figures come from ``agreement`` at each corner. At ss_cold the bench stopped after its decks had run,
+on a reader of a stage-run version that was tried and dropped, and the model read that run's logs
+afterwards. At tt and ss_cold the model reads low on inputs whose first digit is +1, and at ff_hot it
+reads high by 0.10 to 0.20 LSB more than the edge allows.
+
+**Leakage over the first hold.** In a conversion pair A holds its sample for a whole clock before the
+first transfer, while the stage run held it for 50 ns. A stage run with a clock of holding (ff_hot,
+extracted core) moved the summing node's charge by at most 2.5 uV over that clock on its five inputs,
+and the first line's offset by 21 uV (0.01 LSB), so leakage at 85 C is not the missing term and the
+model has no droop term.
+
+**The sampling instant.** The stage run ended tracking 50 ns before the clock edge, with the bit
+comparators' select falling at the same time, while a conversion ends it at the edge and keeps the
+select on vin for the next clock. The top plate's opening lifts the summing node by 0.615 mV in a
+conversion of 1.3448 V at ff_hot (0.310 mV at tt), and by 0.36 to 0.58 mV in the stage run (1.15 to
+0.65 V, ff_hot). A stage run with the conversion's timing moved the first line's offset by -0.66 mV at
+ff_hot and -0.21 mV at tt. With it the model matches 6 of 8 codes at ff_hot (the three above become
+exact), but 6 of 8 at tt and still 7 of 8 at ss_cold, and the stage run takes 26 clocks instead of 21.
+The stage run keeps its timing.
+
+**The first transfer with a reference.** The stage run measures the first transfer only with vcm on C2,
+and the model takes its steps for digits +1 and -1 from the A-to-B transfers. We traced the residues of
+one conversion of 1.3448 V from reset (first digit +1): against the model fed with the transistor's own
+previous residue, the first residue was 0.43 mV high at tt and 1.87 mV low at ff_hot, while every later
+transfer was within 0.4 mV (tt) and 0.93 mV (ff_hot). A stage run with two more first transfers, 0.65 V
+with vrefn and 1.15 V with vrefp, gave first-transfer steps that differ from the A-to-B steps by
++0.44 mV (+1) and +0.18 mV (-1) at tt, and by +0.11 mV and +1.76 mV at ff_hot. With those steps the
+model matches all 8 codes at tt but only 2 of 8 at ff_hot, where it then reads the three inputs below
+vrn one code high. So the first transfer with a reference behaves differently in the stage run and in a
+conversion, by up to about 2 mV at ff_hot, and this is where the remaining difference lies; its cause
+has not been found. The model keeps the A-to-B steps and the row keeps its one code.
 
 **A planted fault through the model.** A C1 unit of pair A left unconnected in the drawn core (its
 bottom plate on no track) makes C2/C1 of pair A 1.339 and the stage gain of A's transfers 2.33, and the
