@@ -562,13 +562,17 @@ The stage run keeps its timing.
 and the model takes its steps for digits +1 and -1 from the A-to-B transfers. We traced the residues of
 one conversion of 1.3448 V from reset (first digit +1): against the model fed with the transistor's own
 previous residue, the first residue was 0.43 mV high at tt and 1.87 mV low at ff_hot, while every later
-transfer was within 0.4 mV (tt) and 0.93 mV (ff_hot). A stage run with two more first transfers, 0.65 V
-with vrefn and 1.15 V with vrefp, gave first-transfer steps that differ from the A-to-B steps by
-+0.44 mV (+1) and +0.18 mV (-1) at tt, and by +0.11 mV and +1.76 mV at ff_hot. With those steps the
-model matches all 8 codes at tt but only 2 of 8 at ff_hot, where it then reads the three inputs below
-vrn one code high. So the first transfer with a reference behaves differently in the stage run and in a
-conversion, by up to about 2 mV at ff_hot, and this is where the remaining difference lies; its cause
-has not been found. The model keeps the A-to-B steps and the row keeps its one code.
+transfer was within 0.4 mV (tt) and 0.93 mV (ff_hot). For 0.8448 V (first digit 0) at ff_hot the first
+residue was 0.98 mV low, of which the sampling instant above accounts for 0.66 mV. That conversion read
+511 under the sign-off's Gear trtol 0.5 (first digit -1, then every transfer timed out) and 453 under
+trtol 0.25, so its residues are from the second run; a latch decided by the solver again, not looked into
+further here. A stage run with two more first transfers, 0.65 V with vrefn and 1.15 V with vrefp, gave
+first-transfer steps that differ from the A-to-B steps by +0.44 mV (+1) and +0.18 mV (-1) at tt, and by
++0.11 mV and +1.76 mV at ff_hot. With those steps the model matches all 8 codes at tt but only 2 of 8 at
+ff_hot, where it then reads the three inputs below vrn one code high. So the first transfer with a
+reference behaves differently in the stage run and in a conversion, by up to about 2 mV at ff_hot, and
+this is where the remaining difference lies; its cause has not been found. The model keeps the A-to-B
+steps and the row keeps its one code.
 
 **A planted fault through the model.** A C1 unit of pair A left unconnected in the drawn core (its
 bottom plate on no track) makes C2/C1 of pair A 1.339 and the stage gain of A's transfers 2.33, and the
