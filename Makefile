@@ -19,11 +19,11 @@ layout:
 build/layout/cbsc_core.gds: layout/cbsc_core.tcl
 	$(MAKE) layout
 
-# one conversion of VIN at tt on the extracted core, with the code of an ideal converter (about 4 minutes)
+# one conversion of VIN at tt on the extracted core, with the code of an ideal converter (about 3 minutes)
 VIN ?= 0.75
 
 convert: all build/layout/cbsc_core.gds
-	@echo "one conversion of $(VIN) V at tt on the extracted core, about 4 minutes"
+	@echo "one conversion of $(VIN) V at tt on the extracted core, about 3 minutes"
 	signoff sim benches/convert.toml convert --corner tt --samples 0 --at vin_level=$(VIN) --out build/convert
 
 # the eight-code staircase at tt, eight conversions back to back (about 30 CPU minutes)

@@ -152,7 +152,7 @@ numpy, which `.ci/run` installs. `make datasheet` and `make plots` also need mat
 
 | Command | What it does |
 |---|---|
-| `make convert VIN=0.75` | builds the controller and the drawn core if they are missing, then converts VIN (0.75 V if not given) once at tt on the extracted core and prints its code beside the ideal converter's D >> 1 (about 4 minutes); the main job |
+| `make convert VIN=0.75` | builds the controller and the drawn core if they are missing, then converts VIN (0.75 V if not given) once at tt on the extracted core and prints its code beside the ideal converter's D >> 1 (about 3 minutes); the main job |
 | `make staircase` | runs the eight-code staircase at tt, eight conversions back to back, printing the codes and their errors (about 30 CPU minutes) |
 | `make check` | builds, runs the tests of the measurement scripts, then `signoff run` on every configuration in `signoff/` |
 | `make controller` | runs the controller's two Icarus benches and its OpenROAD flow alone (about 8 CPU minutes) |
