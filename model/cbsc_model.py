@@ -201,8 +201,8 @@ def unrounded_codes(parameters, vin):
     """Noise-free D/2 before rounding, as real numbers: the tenth digit replaced by the ninth residue.
 
     With exact transfers the ninth residue r9 carries vin - vcm with weight 2^-9, so D/2 - d10/2 + 2 r9/V
-    is 1024 (vin - 0.4 V), the input in LSB above the bottom of the range. The tenth digit rounds 2 r9/V to a half, so the code D >> 1 steps where this
-    figure crosses a whole number less a quarter.
+    is 1024 (vin - 0.4 V), the input in LSB above the bottom of the range. The tenth digit rounds 2 r9/V
+    to a half, so the code D >> 1 steps where this figure crosses a whole number less a quarter.
     """
     digits, residue = _conversion(parameters, vin)
     total = 1024 + digits @ (2 ** np.arange(9, -1, -1, dtype=np.int64))
