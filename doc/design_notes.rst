@@ -574,6 +574,15 @@ reference behaves differently in the stage run and in a conversion, by up to abo
 this is where the remaining difference lies; its cause has not been found. The model keeps the A-to-B
 steps and the row keeps its one code.
 
+**Cost of the model benches.** The two model benches each started their own pool of ngspice runs
+beside the sign-off's parallel jobs, and the load reached 15 on 8 cores. Their decks now run one after
+another. At tt ``model`` takes 312 s of CPU in 5.2 minutes, 268 s of it in the stage run, and
+``agreement`` 1,733 s in 29 minutes (ff_hot 1,575 s, ss_cold 1,754 s), almost all in the staircase.
+Dropping one of the stage run's five inputs would save a fifth of the stage run, but each one moves a
+figure: the third or fifth moves the SNDR by 0.2 to 1.1 dB, the first or second leaves a digit
+unmeasured, and the fourth moves the SNDR by 0.07 dB (tt) and 0.04 dB (ff_hot) but one tt code from
+966 to 967 (the same stage runs read again without it). The stage run keeps its five inputs.
+
 **A planted fault through the model.** A C1 unit of pair A left unconnected in the drawn core (its
 bottom plate on no track) makes C2/C1 of pair A 1.339 and the stage gain of A's transfers 2.33, and the
 model reads 21.8 dB at tt (``model``, extracted core with the fault applied by hand). It is the planted
