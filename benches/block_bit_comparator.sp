@@ -10,10 +10,10 @@ vin_src vin_s 0 0.9
 rvin vin_s vin 1k
 
 * bc reaches vout through the core's bit-comparator select switch, as in a transfer
-xcore vin vout vrefp vrefn vcm xc bc
+xcore vin vout vrefp vrefn vcm xa xb bc
 + 0 avdd 0 avdd avdd 0 avdd avdd 0 0
 + avdd 0 0 avdd avdd 0 avdd 0
-+ avdd 0 avdd 0 0 avdd 0 avdd avdd 0 0
++ avdd 0 0 avdd avdd 0 0
 + 0 avdd avdd 0 cbsc_core
 
 * the two comparators as in the stage

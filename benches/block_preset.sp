@@ -14,7 +14,8 @@ rgtop_b gtop_b_s gtop_b 50
 vcmp cmp_s 0 0
 rcmp cmp_s cmp 1k
 
-xlogic cmp swap_a swap_b gtop_a gtop_b 0 0 0 0 preset e1 e2 top_a top_b ptr_a strobe status avdd 0 cbsc_logic
+xlogic cmp swap_a swap_b gtop_a gtop_b 0 0 0 0 avdd preset e1 e2 top_a top_b ptr_a strobe status awake awake_b
++ avdd 0 cbsc_logic
 
 * copy of the driver's preset path: input inverter, output inverter and the preset switch's gate
 xipren preset_n preset 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

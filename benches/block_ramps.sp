@@ -9,14 +9,14 @@ rvin vin_s vin 1k
 * A's top plate floats during the coarse ramp, as in a transfer. It closes onto vcm again before the
 * fine ramp, which stands for a summing node at its balance point at every vout: the fine slope then
 * carries the nonlinear capacitance of vout alone, on about 1.35 pF rather than the 1.15 pF of a transfer.
-xcore vin vout vrefp vrefn vcm xc bc
+xcore vin vout vrefp vrefn vcm xa xb bc
 + 0 avdd 0 avdd avdd 0 avdd avdd 0 0
 + avdd 0 0 avdd avdd 0 avdd 0
-+ gtop_a_p 0 avdd 0 0 avdd 0 avdd avdd 0 gpreset
++ gtop_a_p 0 0 avdd avdd 0 gpreset
 + gtop_a avdd avdd 0 cbsc_core
 
 * comparator, bit comparators and bias as in the stage
-xcmp xc vth cmp ibcmp_load avdd 0 tdc_comparator
+xcmp xa xb vth cmp ibcmp_load avdd 0 avdd 0 avdd 0 tdc_comparator
 xhi bc vrp strobe hi avdd 0 bit_comparator
 xlo vrn bc strobe lo avdd 0 bit_comparator
 vstrobe strobe 0 0

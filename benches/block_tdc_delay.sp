@@ -12,10 +12,10 @@ vin_src vin_s 0 0.9
 rvin vin_s vin 1k
 
 * pair A transferring with C2 on vcm, pair B loading vout, the comparator on A's summing node
-xcore vin vout vrefp vrefn vcm xc bc
+xcore vin vout vrefp vrefn vcm xa xb bc
 + 0 avdd 0 avdd avdd 0 avdd avdd 0 0
 + avdd 0 0 avdd avdd 0 avdd 0
-+ gtop_a_p 0 avdd 0 0 avdd 0 avdd avdd 0 0
++ gtop_a_p 0 0 avdd avdd 0 0
 + gtop_a avdd avdd 0 cbsc_core
 vgtop gtop_s 0 pwl(0 {vdd} 5n {vdd} 6n 0)
 rgtop gtop_s gtop_a 50
@@ -26,18 +26,19 @@ rgtop_p gtop_p_s gtop_a_p 50
 xbias ibias ibc ibf ibcmp avdd 0 bias_mirror
 rbc ibc avdd 100k
 rbf ibf 0 100k
-xcmp xc vth cmp ibcmp avdd 0 tdc_comparator
-xlogic cmp swap_a 0 gtop_a avdd avdd 0 0 0 preset e1 e2 top_a top_b ptr_a strobe status avdd 0 cbsc_logic
+xcmp xa xb vth cmp ibcmp avdd 0 avdd 0 avdd 0 tdc_comparator
+xlogic cmp swap_a 0 gtop_a avdd avdd 0 0 0 avdd preset e1 e2 top_a top_b ptr_a strobe status awake awake_b avdd 0
++ cbsc_logic
 vswap swap_s 0 pwl(0 0 10n 0 11n {vdd})
 rswap swap_s swap_a 50
 
 * summing node against the threshold, for measurement only
-bover over 0 v = v(xc) - v(vth)
+bover over 0 v = v(xa) - v(vth)
 
 .csparam vdd={vdd}
 .csparam t_top={t_top}
 .csparam t_coarse={t_coarse}
-.save v(xc) v(vth) v(cmp) v(over) v(vout)
+.save v(xa) v(vth) v(cmp) v(over) v(vout)
 .tran 1n {t_fine + 0.2/fine_slope + 20n}
 
 .control

@@ -2,7 +2,7 @@
 .param ripple_amp=0 ripple_delay=0 ripple_phase=0
 .include $ROOT/benches/sources.spice
 
-* summing-node input through the comparator select switch's order of resistance
+* summing-node input through 2 kOhm, about a top-plate switch
 vsum sum_s 0 0.903
 rsum sum_s sum 2k
 
@@ -14,7 +14,7 @@ rbf ibf 0 100k
 * comparator
 * The logic's gates draw no static current, so the sweep leaves them out: with their latches in it
 * every point needed gmin stepping. block_tdc_delay carries the logic as the load.
-xcmp sum vth cmp ibcmp avdd 0 tdc_comparator
+xcmp sum vcm vth cmp ibcmp avdd 0 avdd 0 avdd 0 tdc_comparator
 
 .csparam vdd={vdd}
 .control

@@ -4,14 +4,15 @@
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 
 xstage avdd avss vin vrefp vrefn vcm vth vrp vrn ibias
-+ track xfer_a xfer_b refp refn sel_in strobe_in hi lo status cbsc_stage
++ track xfer_a xfer_b refp refn sel_in strobe_in cmp_on hi lo status cbsc_stage
 
 * controller and its bridges
 ain [clk rst_n hi lo status] [dclk drst dhi dlo dstatus] cbsc_adc_in
 actl [dstatus dlo dhi drst dclk]
-+ [dspare dvalid dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dstrobe dsel drefn drefp dxfer_b dxfer_a dtrack]
++ [dcmp_on dvalid dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dstrobe dsel drefn drefp dxfer_b dxfer_a dtrack]
 + null cbsc_adc_ctrl
-aphase [dtrack dxfer_a dxfer_b drefp drefn dsel dstrobe] [track xfer_a xfer_b refp refn sel_in strobe_in]
+aphase [dtrack dxfer_a dxfer_b drefp drefn dsel dstrobe dcmp_on]
++ [track xfer_a xfer_b refp refn sel_in strobe_in cmp_on]
 + cbsc_adc_out
 acode [dvalid dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
 + [valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] cbsc_adc_out

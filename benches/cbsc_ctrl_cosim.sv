@@ -29,13 +29,13 @@ module cbsc_ctrl_cosim (
       .refn     (dout[4]),
       .sel_in   (dout[5]),
       .strobe_in(dout[6]),
+      .cmp_on   (dout[18]),
       .code     (code),
       .valid    (valid)
   );
 
   assign dout[16:7] = code;
   assign dout[17]   = valid;
-  assign dout[18]   = 1'b0;
 
   // Code log, read by the benches' scripts
   initial log_file = $fopen("codes.log", "w");

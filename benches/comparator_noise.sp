@@ -37,25 +37,21 @@ vsum_src sum_s 0 0.903
 rsum sum_s sum 1e9 noisy=0
 rvout vcm vout 1e9 noisy=0
 
-* copies of the core's comparator select switch (closed) and top-plate switch (open), and the wire
-* estimates of xa and xc
-* The switch resistance damps a resonance near 45 MHz between the summing-node capacitance and
-* the comparator's input, whose pair acts as a source follower into the tail node.
-xsel_n cmp_in avdd sum 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsel_p cmp_in 0 sum avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* copy of the core's top-plate switch (open), and the wire estimate of xa
 xtop_n sum 0 vcm 0 sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xtop_p sum avdd vcm avdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-cw_sum sum 0 15f
-cw_cmp_in cmp_in 0 10f
+cw_sum sum 0 25f
 
-* comparator and the logic that reads it, held in the tracking phase
-xcmp cmp_in vth cmp ibcmp avdd 0 tdc_comparator
-xlogic cmp 0 0 avdd avdd avdd 0 avdd 0 preset e1 e2 top_a top_b ptr_a strobe status avdd 0 cbsc_logic
+* comparator with its tail on pair A and pair B's summing node on vcm, and the logic that reads it,
+* held in the tracking phase
+xcmp sum vcm vth cmp ibcmp avdd 0 avdd 0 avdd 0 tdc_comparator
+xlogic cmp 0 0 avdd avdd avdd 0 avdd 0 avdd preset e1 e2 top_a top_b ptr_a strobe status awake awake_b
++ avdd 0 cbsc_logic
 
 * The output is the second stage's differential output (stage2_p, stage2_m), the last node that stays
 * linear at the balance point. It counts the second stage's own noise above the preamp's pole, so the
 * figure is higher than one read at the preamp alone. The noise is referred to the comparator's input
-* node (cmp_in) by the AC transfer from the reference to that node.
+* node (sum) by the AC transfer from the reference to that node.
 .control
 * balance point by secant and bisection steps on operating points
 * A DC sweep through the logic's latches needed gmin stepping at every point, six minutes at tt. Each
@@ -115,7 +111,7 @@ if balance gt 0
   let source_noise_uv = 1e6 * inoise_total
   set noise_plot = $curplot
   ac dec 20 1k 100meg
-  let gain = mag(v(cmp_in))
+  let gain = mag(v(sum))
   let gain_at_1mhz = gain[60]
   set ac_plot = $curplot
   setplot previous

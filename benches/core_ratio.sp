@@ -12,23 +12,23 @@ vcm_src vcm 0 0.9
 vin_src vin 0 0.9
 
 * transfer and vrefp switches on, every other switch off
-xdut vin vout vrefp vrefn vcm vcm vcm
+xdut vin vout vrefp vrefn vcm xa xb vcm
 + 0 avdd 0 avdd avdd 0 0 0 avdd 0
 + 0 avdd avdd 0 0 0 avdd 0
-+ avdd avdd 0 avdd 0 avdd 0 avdd 0 avdd 0
++ avdd avdd 0 avdd 0 avdd 0
 + 0 0 avdd 0 cbsc_core
 
 .control
 ac lin 1 100k 100k
-let c1_a = mag(v(xdut.xa))
-let c1_b = mag(v(xdut.xb))
+let c1_a = mag(v(xa))
+let c1_b = mag(v(xb))
 echo swing a c1 $&c1_a
 echo swing b c1 $&c1_b
 alter @vout_src[acmag] = 0
 alter @vrefp_src[acmag] = 1
 ac lin 1 100k 100k
-let c2_a = mag(v(xdut.xa))
-let c2_b = mag(v(xdut.xb))
+let c2_a = mag(v(xa))
+let c2_b = mag(v(xb))
 echo swing a c2 $&c2_a
 echo swing b c2 $&c2_b
 .endc

@@ -13,8 +13,8 @@ rvin vin_s vin 1k
 
 .save v(vin) v(clk) v(vth) v(xadc.xstage.grefn_a) v(xadc.xstage.gvcm_a) v(xadc.xstage.grefp_a_p)
 + v(xadc.xstage.grefn_b) v(xadc.xstage.gvcm_b) v(xadc.xstage.grefp_b_p) v(xadc.xstage.xlogic.s)
-+ v(xadc.xstage.preset) v(xadc.status) v(xadc.xstage.cmp) v(xadc.xstage.strobe) v(xadc.xstage.xc)
-+ v(xadc.xstage.swap_a) v(xadc.xstage.swap_b) v(xadc.xstage.xcore.xa) v(xadc.xstage.xcore.xb)
++ v(xadc.xstage.preset) v(xadc.status) v(xadc.xstage.cmp) v(xadc.xstage.strobe)
++ v(xadc.xstage.swap_a) v(xadc.xstage.swap_b) v(xadc.xstage.xa) v(xadc.xstage.xb)
 + v(xadc.xstage.gtop_a) v(xadc.xstage.gtop_b)
 .tran 10n {49*tclk+50n}
 * KLU, because factoring took a quarter of the analysis with the default solver
@@ -33,8 +33,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(clk) v(vth) v(xadc.xstage.grefn_a) v(xadc.xstage.gvcm_a) v(xadc.xstage.grefp_a_p)
 + v(xadc.xstage.grefn_b) v(xadc.xstage.gvcm_b) v(xadc.xstage.grefp_b_p) v(xadc.xstage.xlogic.s)
-+ v(xadc.xstage.preset) v(xadc.status) v(xadc.xstage.cmp) v(xadc.xstage.strobe) v(xadc.xstage.xc)
-+ v(xadc.xstage.swap_a) v(xadc.xstage.swap_b) v(xadc.xstage.xcore.xa) v(xadc.xstage.xcore.xb)
++ v(xadc.xstage.preset) v(xadc.status) v(xadc.xstage.cmp) v(xadc.xstage.strobe)
++ v(xadc.xstage.swap_a) v(xadc.xstage.swap_b) v(xadc.xstage.xa) v(xadc.xstage.xb)
 + v(xadc.xstage.gtop_a) v(xadc.xstage.gtop_b)
 .endc
 .end

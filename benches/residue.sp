@@ -39,11 +39,13 @@ vrefn_sel refn 0 pwl(0 0
 + {15*tclk} {0} {15*tclk+1n} {vdd}  {16*tclk} {vdd} {16*tclk+1n} {0}
 + {20*tclk} {0} {20*tclk+1n} {vdd}  {21*tclk} {vdd} {21*tclk+1n} {0})
 vstrobe strobe_in 0 0
+* comparator down for the first 200 ns of each tracking clock, as in clock 0 of a conversion
+vcmp_on cmp_on 0 pulse({vdd} 0 {tclk} 1n 1n 200n {4*tclk})
 
 xst avdd 0 vin vrefp vrefn vcm vth vrp vrn ibias track xfer_a xfer_b refp refn sel_in strobe_in
-+ hi lo status cbsc_stage
++ cmp_on hi lo status cbsc_stage
 
-.save v(vin) v(xst.xcore.b1a) v(xst.xcore.xa) v(xst.xcore.b1b) v(xst.xcore.xb) v(xst.gtop_a) v(xst.gtop_b)
+.save v(vin) v(xst.xcore.b1a) v(xst.xa) v(xst.xcore.b1b) v(xst.xb) v(xst.gtop_a) v(xst.gtop_b)
 .tran 10n {53*tclk}
 * KLU, because factoring took a quarter of the analysis with the default solver
 .options klu
@@ -65,14 +67,14 @@ while k <= 13
   meas tran opens when v(xst.gtop_b)=$&half fall=1 td=$&after
   let held_at = opens - 0.5e-9
   meas tran bottom find v(xst.xcore.b1b) at=$&held_at
-  meas tran top find v(xst.xcore.xb) at=$&held_at
+  meas tran top find v(xst.xb) at=$&held_at
   let held = bottom - top
   echo "held $&k $&held"
   let after = start + 2 * tclk
   meas tran opens when v(xst.gtop_a)=$&half fall=1 td=$&after
   let held_at = opens - 0.5e-9
   meas tran bottom find v(xst.xcore.b1a) at=$&held_at
-  meas tran top find v(xst.xcore.xa) at=$&held_at
+  meas tran top find v(xst.xa) at=$&held_at
   let held = bottom - top
   let step = step_ba[k - 1] - 1
   echo "held_ba $&k $&held"
@@ -81,7 +83,7 @@ while k <= 13
   meas tran opens when v(xst.gtop_b)=$&half fall=1 td=$&after
   let held_at = opens - 0.5e-9
   meas tran bottom find v(xst.xcore.b1b) at=$&held_at
-  meas tran top find v(xst.xcore.xb) at=$&held_at
+  meas tran top find v(xst.xb) at=$&held_at
   let held = bottom - top
   let step = step_ab[k - 1] - 1
   echo "held_ab $&k $&held"

@@ -1,9 +1,9 @@
 * CBSC stage capacitor pairs and switches
 
-.subckt cbsc_core vin vout vrefp vrefn vcm xc bc
+.subckt cbsc_core vin vout vrefp vrefn vcm xa xb bc
 + gvin_a gvin_a_p gload_a gload_a_p gxfer_a gxfer_a_p grefp_a_p gvcm_a gvcm_a_p grefn_a
 + gload_b gload_b_p gxfer_b gxfer_b_p grefp_b_p gvcm_b gvcm_b_p grefn_b
-+ gtop_a_p gtop_b_p gcmp_a gcmp_a_p gcmp_b gcmp_b_p gbit_vin gbit_vin_p gbit_vout gbit_vout_p gpreset
++ gtop_a_p gtop_b_p gbit_vin gbit_vin_p gbit_vout gbit_vout_p gpreset
 + gtop_a gtop_b avdd avss
 
 * pair A, C1
@@ -76,12 +76,6 @@ xrp_bp b2b grefp_b_p vrefp avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 a
 xcm_bn b2b gvcm_b vcm avss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcm_bp b2b gvcm_b_p vcm avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 1.6 kOhm at 0.9 V, ss_cold
 xrn_bn b2b grefn_b vrefn avss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.6 kOhm at 0.4 V, ss_cold
-
-* comparator input select
-xcmp_an xc gcmp_a xa avss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ signal only, small kick
-xcmp_ap xc gcmp_a_p xa avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcmp_bn xc gcmp_b xb avss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ signal only, small kick
-xcmp_bp xc gcmp_b_p xb avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit comparator input select
 xbit_in bc gbit_vin vin avss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ signal only, small kick

@@ -4,7 +4,8 @@
 // clocks 0 and 1, transfer k runs in clock k + 2 on pair A for odd k and pair B for even k), registers
 // one redundant digit at the edge that starts each transfer and picks the reference of that transfer from
 // it. The tenth digit is registered at the edge that starts the next conversion, which also presents the
-// corrected code D >> 1 with D = 1024 + sum(dk * 2^(10-k)).
+// corrected code D >> 1 with D = 1024 + sum(dk * 2^(10-k)). cmp_on lets the threshold comparator sleep in
+// clock 0 of every conversion after the first, while pair A tracks.
 module cbsc_ctrl (
     input  logic       clk,
     input  logic       rst_n,
@@ -18,6 +19,7 @@ module cbsc_ctrl (
     output logic       refn,
     output logic       sel_in,
     output logic       strobe_in,
+    output logic       cmp_on,
     output logic [9:0] code,
     output logic       valid
 );
@@ -62,6 +64,7 @@ module cbsc_ctrl (
       refp   <= 1'b0;
       refn   <= 1'b0;
       sel_in <= 1'b1;
+      cmp_on <= 1'b1;
       sum    <= 13'sd0;
       code   <= 10'd0;
       valid  <= 1'b0;
@@ -72,6 +75,7 @@ module cbsc_ctrl (
       xfer_a <= (next >= 4'd3) && next[0];
       xfer_b <= (next >= 4'd4) && !next[0];
       sel_in <= (next <= 4'd2);
+      cmp_on <= !(next == 4'd0 && primed);
       refp   <= (next >= 4'd3) && (digit == 2'b01);
       refn   <= (next >= 4'd3) && (digit == 2'b11);
       valid  <= 1'b0;

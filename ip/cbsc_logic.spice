@@ -1,7 +1,7 @@
 * CBSC transfer sequencer: preset one-shots, crossing latches, top-plate latches, strobe and status
 
-.subckt cbsc_logic cmp swap_a swap_b gtop_a gtop_b gcmp_a gcmp_b track strobe_in preset e1 e2 top_a top_b ptr_a
-+ strobe status avdd avss
+.subckt cbsc_logic cmp swap_a swap_b gtop_a gtop_b gcmp_a gcmp_b track strobe_in cmp_on preset e1 e2 top_a top_b
++ ptr_a strobe status awake awake_b avdd avss
 
 * filtered logic supply
 * The gates run from vdd_logic, an RC-filtered copy of avdd, with their n-well on it: the logic shares
@@ -218,6 +218,17 @@ xstd2p strobe_late_b strobe_mid vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.
 xstd2n strobe_late_b strobe_mid avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsto2p strobe strobe_late_b vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ drives both bit comparators
 xsto2n strobe strobe_late_b avss avss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+
+* comparator power-down
+* The strobe holds from the load pair's top plate opening until the swap that ends the run, so the
+* comparator sleeps while no summing node it reads can sample or be decided. cmp_on from the
+* controller adds clock 0, and both wake the comparator before any preset or the clock-2 edge.
+xawn1 awake_b cmp_on aw_m1 avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xawn2 aw_m1 strobe_late_b avss avss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xawp1 awake_b cmp_on vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xawp2 awake_b strobe_late_b vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xawop awake awake_b vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives the comparator's switches
+xawon awake awake_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * latch node loading
 * Linear capacitors on the latch nodes keep a long solver step from settling a latch in its other

@@ -142,7 +142,7 @@ for {set r -1} {$r <= 4} {incr r} {
 set groups {
     g1  {xa xb bc}
     col1 {}
-    g2a {vcm xc vin avdd vout avss}
+    g2a {vcm vin avdd vout avss}
     g2b {vin avdd vout avss vrefp vcm vrefn}
     col2 {}
     g3  {b1a b2a b2b b1b}
@@ -176,10 +176,6 @@ foreach {group nets} $groups {
 set col1 {
     {XTOP_AN nfet_01v8_lvt 1.5 0.15 1 gtop_a   {xa vcm}}
     {XTOP_AP pfet_01v8_lvt 3   0.35 1 gtop_a_p {xa vcm}}
-    {XCMP_AN nfet_01v8_lvt 0.5 0.15 1 gcmp_a   {xa xc}}
-    {XCMP_AP pfet_01v8_lvt 1   0.35 1 gcmp_a_p {xa xc}}
-    {XCMP_BN nfet_01v8_lvt 0.5 0.15 1 gcmp_b   {xb xc}}
-    {XCMP_BP pfet_01v8_lvt 1   0.35 1 gcmp_b_p {xb xc}}
     {XTOP_BN nfet_01v8_lvt 1.5 0.15 1 gtop_b   {xb vcm}}
     {XTOP_BP pfet_01v8_lvt 3   0.35 1 gtop_b_p {xb vcm}}
     {XBIT_IN nfet_01v8_lvt 0.5 0.15 1 gbit_vin   {bc vin}}
@@ -443,7 +439,7 @@ proc bus_pin {net {inner 0}} {
     set bx [lindex $buses($net) 0]
     pin $net m3 $bx [expr {$low($net,$bx) + 0.25}] $inner
 }
-foreach net {vin vout vrefp vrefn vcm xc bc} {
+foreach net {vin vout vrefp vrefn vcm xa xb bc} {
     bus_pin $net
 }
 foreach g $gate_pins {
@@ -455,7 +451,7 @@ foreach net {avdd avss} use {power ground} {
     port $net use $use
     port $net class inout
 }
-foreach net {xa xb b1a b2a b1b b2b} {
+foreach net {b1a b2a b1b b2b} {
     bus_pin $net 1
 }
 

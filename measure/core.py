@@ -7,7 +7,7 @@ import sys
 from measure.records import RecordError, run_dir
 
 # Paths judged where the converter uses them; any other is judged over the whole sweep.
-USE_LEVEL = {"refp": 1.4, "refn": 0.4, "vcm": 0.9, "top": 0.9, "cmp": 0.9}
+USE_LEVEL = {"refp": 1.4, "refn": 0.4, "vcm": 0.9, "top": 0.9}
 SWEEP = (0.4, 1.4)
 FIGURES = {
     "load_ohm": ("load_a", "load_b"),
@@ -17,7 +17,6 @@ FIGURES = {
     "refn_ohm": ("refn_a", "refn_b"),
     "vcm_ohm": ("vcm_a", "vcm_b"),
     "top_ohm": ("top_a", "top_b"),
-    "cmp_ohm": ("cmp_a", "cmp_b"),
     "bit_vin_ohm": ("bit_vin",),
     "bit_vout_ohm": ("bit_vout",),
 }

@@ -14,11 +14,10 @@ NODES = {
     "status": "v(xadc.status)",
     "cmp": "v(xadc.xstage.cmp)",
     "strobe": "v(xadc.xstage.strobe)",
-    "xc": "v(xadc.xstage.xc)",
     "swap_a": "v(xadc.xstage.swap_a)",
     "swap_b": "v(xadc.xstage.swap_b)",
-    "x_a": "v(xadc.xstage.xcore.xa)",
-    "x_b": "v(xadc.xstage.xcore.xb)",
+    "x_a": "v(xadc.xstage.xa)",
+    "x_b": "v(xadc.xstage.xb)",
     "gtop_a": "v(xadc.xstage.gtop_a)",
     "gtop_b": "v(xadc.xstage.gtop_b)",
     "refn_a": "v(xadc.xstage.grefn_a)",
@@ -57,9 +56,12 @@ def analyse(waves, vdd):
 
     edges = crossings(time, waves[CLOCK], half, rising=True)
     clock_falls = crossings(time, waves[CLOCK], half, rising=False)
-    error = [x - v for x, v in zip(wave("xc"), waves[VTH])]
-    error_up = crossings(time, error, 0.0, rising=True)
-    error_down = crossings(time, error, 0.0, rising=False)
+    # The comparator reads the transferring pair's summing node.
+    error_up, error_down = {}, {}
+    for name in ("a", "b"):
+        error = [x - v for x, v in zip(wave("x_" + name), waves[VTH])]
+        error_up[name] = crossings(time, error, 0.0, rising=True)
+        error_down[name] = crossings(time, error, 0.0, rising=False)
     s_rise, preset_rise, preset_fall = rises("s"), rises("preset"), falls("preset")
     cmp_rise, cmp_fall, strobe_rise = rises("cmp"), falls("cmp"), rises("strobe")
     top_fall = {"a": falls("gtop_a"), "b": falls("gtop_b")}
@@ -88,11 +90,11 @@ def analyse(waves, vdd):
         if record["preset"] is not None and record["preset_end"] is not None:
             record["lowest_x"] = min(minimum_between(time, wave("x_" + name), start, record["preset_end"])
                                      for name in ("a", "b"))
-            coarse = first_after(error_up, record["preset_end"], stop)
+            coarse = first_after(error_up[pair], record["preset_end"], stop)
             if coarse is not None:
                 record["coarse_cross"] = coarse
                 record["coarse_out"] = first_after(cmp_rise, coarse, stop)
-                fine = first_after(error_down, coarse, stop)
+                fine = first_after(error_down[pair], coarse, stop)
                 if fine is not None:
                     record["fine_cross"] = fine
                     record["fine_out"] = first_after(cmp_fall, fine, stop)

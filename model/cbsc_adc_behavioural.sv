@@ -34,6 +34,7 @@ module cbsc_stage #(
     input  logic refn,
     input  logic sel_in,
     input  logic strobe_in,
+    input  logic cmp_on,
     output logic hi,
     output logic lo,
     output logic status
@@ -164,7 +165,7 @@ module cbsc_adc_behavioural #(
     output logic       valid
 );
 
-  logic track, xfer_a, xfer_b, refp, refn, sel_in, strobe_in;
+  logic track, xfer_a, xfer_b, refp, refn, sel_in, strobe_in, cmp_on;
   logic hi, lo, status;
 
   cbsc_ctrl controller (
@@ -180,6 +181,7 @@ module cbsc_adc_behavioural #(
       .refn     (refn),
       .sel_in   (sel_in),
       .strobe_in(strobe_in),
+      .cmp_on   (cmp_on),
       .code     (code),
       .valid    (valid)
   );
@@ -210,6 +212,7 @@ module cbsc_adc_behavioural #(
       .refn     (refn),
       .sel_in   (sel_in),
       .strobe_in(strobe_in),
+      .cmp_on   (cmp_on),
       .hi       (hi),
       .lo       (lo),
       .status   (status)

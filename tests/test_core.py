@@ -73,7 +73,7 @@ def test_load_figure_takes_the_worse_pair_in_both_orders():
     assert figures["refn_ohm"] == pytest.approx(1300)
     swapped = {"load_a": [(0.4, 2000.0), (1.4, 10.0)], "load_b": [(0.4, 20.0), (1.4, 30.0)]}
     for path in ("xfer_a", "vin_a", "refp_a", "refp_b", "refn_a", "refn_b", "vcm_a", "vcm_b",
-                 "top_a", "top_b", "cmp_a", "cmp_b", "bit_vin", "bit_vout"):
+                 "top_a", "top_b", "bit_vin", "bit_vout"):
         swapped[path] = [(0.4, 1.0), (0.9, 1.0), (1.4, 1.0)]
     swapped["load_a"].append((0.9, 1.0))
     swapped["load_b"].append((0.9, 1.0))

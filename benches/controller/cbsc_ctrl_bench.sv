@@ -18,7 +18,7 @@ module cbsc_ctrl_bench;
   logic       hi = 1'b0;
   logic       lo = 1'b0;
   logic       status = 1'b0;
-  logic       track, xfer_a, xfer_b, refp, refn, sel_in, strobe_in, valid;
+  logic       track, xfer_a, xfer_b, refp, refn, sel_in, strobe_in, cmp_on, valid;
   logic [9:0] code;
 
   cbsc_ctrl controller (.*);
@@ -237,6 +237,7 @@ module cbsc_ctrl_bench;
 
       expect_valid = (phase == 0 && frames_done > 0);
       if (valid !== expect_valid) fail($sformatf("valid %b in clock %0d", valid, phase));
+      if (cmp_on !== !expect_valid) fail($sformatf("cmp_on %b in clock %0d", cmp_on, phase));
 
       if (expect_valid) begin
         if (expected_q.size() == 0 || formula_q.size() == 0) begin

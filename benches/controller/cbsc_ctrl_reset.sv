@@ -7,7 +7,7 @@ module cbsc_ctrl_reset;
   localparam int  CLOCKS  = 12;
   localparam int  COMBOS  = 8;
   localparam int  CASES   = CLOCKS * COMBOS * 2;
-  localparam int  OUTPUTS = 18;
+  localparam int  OUTPUTS = 19;
   localparam int  WATCHED = 14;
 
   logic clk = 1'b0;
@@ -29,14 +29,14 @@ module cbsc_ctrl_reset;
     logic                 hi = COMBO[2];
     logic                 lo = COMBO[1];
     logic                 status = COMBO[0];
-    logic                 track, xfer_a, xfer_b, refp, refn, sel_in, strobe_in, valid;
+    logic                 track, xfer_a, xfer_b, refp, refn, sel_in, strobe_in, cmp_on, valid;
     logic [9:0]           code;
     logic                 watching = 1'b0;
     logic [OUTPUTS - 1:0] unknown = '0;
 
     cbsc_ctrl controller (.*);
 
-    wire [OUTPUTS - 1:0] outputs = {track, xfer_a, xfer_b, refp, refn, sel_in, strobe_in, valid, code};
+    wire [OUTPUTS - 1:0] outputs = {track, xfer_a, xfer_b, refp, refn, sel_in, strobe_in, cmp_on, valid, code};
 
     // Every output bit that is ever x or z from the first reset on counts once
     always @(clk or rst_n) begin
