@@ -30,18 +30,18 @@ xhold stage3 on avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 a
 * band-limiting preamp, one input device a summing node
 * The drains of both pairs are in parallel. The pair without tail current is off, so the summing node
 * needs no select switch in its path.
-xm1a stage1_p in_a tail_a avss sky130_fd_pr__nfet_01v8 w=140 l=0.3 nf=1 ad=40.6 as=40.6 pd=280.6 ps=280.6  $ 42 um2, weak inversion, regular Vt for 0.52 mV sigma
-xm2a stage1_m inm tail_a avss sky130_fd_pr__nfet_01v8 w=140 l=0.3 nf=1 ad=40.6 as=40.6 pd=280.6 ps=280.6  $ matched to xm1a
-xm1b stage1_p in_b tail_b avss sky130_fd_pr__nfet_01v8 w=140 l=0.3 nf=1 ad=40.6 as=40.6 pd=280.6 ps=280.6  $ as pair A
-xm2b stage1_m inm tail_b avss sky130_fd_pr__nfet_01v8 w=140 l=0.3 nf=1 ad=40.6 as=40.6 pd=280.6 ps=280.6  $ matched to xm1b
+xm1a stage1_p in_a tail_a avss sky130_fd_pr__nfet_01v8 w=140 l=0.3 nf=4 ad=20.3 as=30.45 pd=142.32 ps=213.48  $ 42 um2, weak inversion, regular Vt for 0.52 mV sigma; four fingers halve the drain junction on stage1
+xm2a stage1_m inm tail_a avss sky130_fd_pr__nfet_01v8 w=140 l=0.3 nf=4 ad=20.3 as=30.45 pd=142.32 ps=213.48  $ matched to xm1a
+xm1b stage1_p in_b tail_b avss sky130_fd_pr__nfet_01v8 w=140 l=0.3 nf=4 ad=20.3 as=30.45 pd=142.32 ps=213.48  $ as pair A
+xm2b stage1_m inm tail_b avss sky130_fd_pr__nfet_01v8 w=140 l=0.3 nf=4 ad=20.3 as=30.45 pd=142.32 ps=213.48  $ matched to xm1b
 * Plain diode loads, without the cross-coupled pair: its gain put a lagging Miller term on xm1's Cgd,
 * which peaked the floating summing node near 50 MHz.
-* Regular-Vt bleed sources carry 15 of each side's 25 uA, so the diodes run at 10 uA and the stage
-* gains about 10. Regular Vt matches 2.4 times better than low Vt for the area. While the comparator
+* Regular-Vt bleed sources carry 10 of each side's 25 uA, so the diodes run at 15 uA and the stage
+* gains about 7. Regular Vt matches 2.4 times better than low Vt for the area. While the comparator
 * is down the bleeds pull stage1 to avdd and carry no current.
-xm3 stage1_p stage1_p avdd avdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 10 uA, stage1 0.65 V at ss_cold
+xm3 stage1_p stage1_p avdd avdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 15 uA
 xm4 stage1_m stage1_m avdd avdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ matched to xm3
-xm5 stage1_p pbleed avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 m=15 mult=15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 15 uA, 240 um2
+xm5 stage1_p pbleed avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA, 160 um2
 xm6 stage1_m pbleed avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 m=15 mult=15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched to xm5
 
 * second stage
