@@ -57,7 +57,7 @@ meas tran preset_end when v(xst.preset)=$&half fall=1 from=$&second
 let settle_from = preset_end - 10e-9
 meas tran stage1_early find v(xst.xcmp.stage1_m) at=settle_from
 meas tran stage1_late find v(xst.xcmp.stage1_m) at=preset_end
-meas tran cmp_peak max v(xst.cmp) from=wake to=preset_end
+meas tran cmp_at_end find v(xst.cmp) at=preset_end
 meas tran crossing_latch_peak max v(xst.xlogic.c1) from=wake to=preset_end
 meas tran low_q_at_end find v(xst.xlogic.low_q) at=preset_end
 meas tran wake_up when v(over_b)=0 rise=1 from=preset_end
@@ -70,8 +70,11 @@ let slept_ns = 1e9 * (wake - sleep_start)
 let wake_to_preset_end_ns = 1e9 * (preset_end - wake)
 let preset_ns = 1e9 * (preset_end - preset_start)
 let stage1_drift_mv = 1e3 * abs(stage1_late - stage1_early)
+* The comparator may read the new pair's held residue as crossed until the preset pulls vout down.
+* That is harmless while the run has not started, so only the output at the preset end counts, with
+* the two latches that the run enables.
 let false_crossings = 0
-if cmp_peak > half
+if cmp_at_end > half
   let false_crossings = false_crossings + 1
 end
 if crossing_latch_peak > half

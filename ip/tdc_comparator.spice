@@ -36,13 +36,13 @@ xm1b stage1_p in_b tail_b avss sky130_fd_pr__nfet_01v8 w=140 l=0.3 nf=4 ad=20.3 
 xm2b stage1_m inm tail_b avss sky130_fd_pr__nfet_01v8 w=140 l=0.3 nf=4 ad=20.3 as=30.45 pd=142.32 ps=213.48  $ matched to xm1b
 * Plain diode loads, without the cross-coupled pair: its gain put a lagging Miller term on xm1's Cgd,
 * which peaked the floating summing node near 50 MHz.
-* Regular-Vt bleed sources carry 10 of each side's 25 uA, so the diodes run at 15 uA and the stage
+* Regular-Vt bleed sources carry 11 of each side's 25 uA, so the diodes run at 14 uA and the stage
 * gains about 7. Regular Vt matches 2.4 times better than low Vt for the area. While the comparator
 * is down the bleeds pull stage1 to avdd and carry no current.
-xm3 stage1_p stage1_p avdd avdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 15 uA
+xm3 stage1_p stage1_p avdd avdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 14 uA
 xm4 stage1_m stage1_m avdd avdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ matched to xm3
-xm5 stage1_p pbleed avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA, 160 um2
-xm6 stage1_m pbleed avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched to xm5
+xm5 stage1_p pbleed avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 m=11 mult=11 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 11 uA, 176 um2
+xm6 stage1_m pbleed avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 m=11 mult=11 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched to xm5
 
 * second stage
 xm7 stage2_p stage1_p tail2 tail2 sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 6 uA, weak inversion
