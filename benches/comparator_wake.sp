@@ -30,7 +30,7 @@ xst avdd 0 vin vrefp vrefn vcm vth vrp vrn ibias track xfer_a xfer_b refp refn s
 bover_a over_a 0 v = v(xst.xa) - v(vth)
 bover_b over_b 0 v = v(xst.xb) - v(vth)
 .save v(over_a) v(over_b) v(xst.cmp) v(xst.preset) v(xst.awake) v(xst.swap_b) v(xst.xlogic.c1)
-+ v(xst.xlogic.low_q) v(xst.xcmp.stage1_m) v(xst.ibcmp)
++ v(xst.xlogic.low_q)
 .tran 10n {4*tclk}
 .options klu
 
@@ -54,9 +54,6 @@ meas tran sleep_start when v(xst.awake)=$&half fall=1 from=$&first
 meas tran wake when v(xst.awake)=$&half rise=1 from=sleep_start
 meas tran preset_start when v(xst.preset)=$&half rise=1 from=$&second
 meas tran preset_end when v(xst.preset)=$&half fall=1 from=$&second
-let settle_from = preset_end - 10e-9
-meas tran stage1_early find v(xst.xcmp.stage1_m) at=settle_from
-meas tran stage1_late find v(xst.xcmp.stage1_m) at=preset_end
 meas tran cmp_at_end find v(xst.cmp) at=preset_end
 meas tran crossing_latch_peak max v(xst.xlogic.c1) from=wake to=preset_end
 meas tran low_q_at_end find v(xst.xlogic.low_q) at=preset_end
@@ -69,7 +66,6 @@ let wake_fine_delay_ns = 1e9 * (wake_cmp_down - wake_down)
 let slept_ns = 1e9 * (wake - sleep_start)
 let wake_to_preset_end_ns = 1e9 * (preset_end - wake)
 let preset_ns = 1e9 * (preset_end - preset_start)
-let stage1_drift_mv = 1e3 * abs(stage1_late - stage1_early)
 * The comparator may read the new pair's held residue as crossed until the preset pulls vout down.
 * That is harmless while the run has not started, so only the output at the preset end counts, with
 * the two latches that the run enables.
@@ -88,7 +84,6 @@ echo "first_fine_delay_ns = $&first_fine_delay_ns"
 echo "slept_ns = $&slept_ns"
 echo "preset_ns = $&preset_ns"
 echo "wake_to_preset_end_ns = $&wake_to_preset_end_ns"
-echo "stage1_drift_mv = $&stage1_drift_mv"
 echo "false_crossings = $&false_crossings"
 echo "wake_coarse_delay_ns = $&wake_coarse_delay_ns"
 echo "wake_fine_delay_ns = $&wake_fine_delay_ns"
