@@ -352,6 +352,60 @@ from S to the next edge fell to 350 ns (tt) and 178 ns (ss_cold) against 100 ns 
 which at about 12 V/us accounts for some 17 mV more overshoot at vout, or 45 ns of fine ramp; the rest
 of the longer fine phase is not accounted for yet.
 
+**Select switch out of the signal path.** The core's select switch between a summing node and the
+comparator gave about a quarter of the noise power at the hot corners, and its share did not fall
+with the comparator's current. Each pair's summing node is now the gate of its own input device
+(xm1a for xa, xm1b for xb), each against its own copy of the vth device. The two pairs' drains are in
+parallel on the first-stage loads, and the tail current is steered between them by switches in the
+tail's drain (xsel_a, xsel_b), driven by the comparator pointer (gcmp_a, gcmp_b). The pair without
+tail current is off. A switch in series with an input device's source would add its own thermal noise,
+so the steering stays in the drain. The pointer still moves to the load pair at S while that pair's top
+plate is on vcm, so its device is on and settled when the top plate opens, and the core no longer has
+the xc port or its four switches.
+
+**Noise of the steered comparator.** With a 50 uA tail, bleed sources of 11 uA a side and four-finger
+input devices, the comparator reads 110, 104 and 128 uV (tt, ss_cold, ff_hot), 134, 138 and 132 uV
+at 85 C and 1.62 V (tt, ss and ff transistors), and 100 to 147 uV at the eight crossed corners, worst
+at fs_hot (``comparator_noise``, schematic). A split by device at ff_hot put 25 % of the noise power
+in the bias (ib's diode, the bias mirror and the tail mirror): the tail's noise moves the pair's
+source, the floating summing node follows it through xm1a's gate capacitance and the vth side does
+not. Twice the capacitance on ib (2 pF) took ff_hot from 136.6 to 132.7 uV; 3 pF gave 130.9 uV and a
+0.5 pF capacitor on pbleed nothing. With bleeds of 10 uA a side fs_hot read 150.8 uV, because the
+lower first-stage gain lets the second stage count for more (xm7 to xm10, 28 % at fs_hot), so the
+bleeds carry 11 uA. A second stage at 8 uA instead made fs_hot worse (170 uV).
+
+**Coarse delay with four input devices.** The first steered version (bleeds at 15 uA a side, one-finger
+input devices) had a coarse delay of 11.6 to 12.9 ns against 10 ns (``block_tdc_delay``, extracted
+core), because four input devices' drains and larger bleed sources loaded stage1. Four fingers halve
+the input devices' drain junctions, and the bleeds carry 11 uA, which gives 7.8 to 8.1 ns coarse and
+11.7 to 12.8 ns fine at the three corners. Bleeds of 12 and 13 uA gave 8.7 and 9.4 ns at ss_cold.
+One run had xm6 left at 15 units beside xm5 at 10, a 5 uA offset on stage1 that read as a fine delay
+of 55 to 86 ns, since at the fine slope 1 mV of offset is about 7 ns.
+
+**Power-down.** The comparator sleeps while no summing node that it reads can sample or be decided.
+The logic's output awake is cmp_on from the controller and the inverse of the strobe. The strobe
+already holds from the load pair's top plate opening (after S) until the swap that ends the run, and
+in the second half of clock 2 after the first-digit strobe, so no separate sleep latch is needed.
+cmp_on is low in clock 0 of every conversion after the first (reset value 1), so the comparator is on
+from reset release to the first sample and wakes a whole clock before the clock-2 edge. The switches
+sit in the drains of the tail, second-stage and third-stage mirrors (xon1, xon2, xon3), the reference
+legs (ib with its 2 pF, pbias, pbleed) stay on, and a small device (xhold) holds stage3 high while
+down, so the output reads not crossed and the level leg carries no current. At a swap the comparator
+wakes with the preset, and a crossed reading of the new pair's held residue in the preset is harmless
+because the run has not started. The ``comparator_wake`` bench starts the stage from power-up with ib,
+pbias and pbleed at 0 V, runs a first transfer and then a transfer after a sleep. It reads no crossing
+latch set at the preset end, a coarse delay of 8.2 to 8.3 ns for the first transfer and 7.8 ns after
+the wake-up, with 35.7 ns from the wake-up to the preset end at ff_hot and 27.2 ns at ff, 1.98 V and
+0 C, the shortest preset of the crossed corners (schematic comparator, extracted core).
+
+**Bleed sources kicked at the wake-up.** With the whole tail switched off, stage1 rose to avdd while
+the comparator slept and the bleed sources left saturation. Their channel charge moved pbleed by about
+50 mV at the wake-up, and its 1 uA diode took some hundreds of ns to restore it, so the coarse delay
+after a wake-up was 1.5 to 1.8 ns longer than in the first transfer and read 10.1 ns at ss_cold
+(``comparator_wake``). Now 26 uA of the 50 uA tail stays on the pointed pair while down (xmb8), a little
+more than the 22 uA of the bleeds, so stage1 stays near its level and the coarse delay after a wake-up
+is no longer than the first transfer's. That part of the tail costs about 10 uA of the mean supply current.
+
 **Bit comparator kickback.** A fast tail kicked about 3 fC into the 10 kOhm reference and decided
 wrongly by tens of mV; a weak tail fixed it. An SR latch whose NAND gates loaded the latch nodes
 unequally made the offset depend on the previous decision; equal inverters in front of a NOR latch
