@@ -10,7 +10,7 @@ vrefn_src vrefn_s 0 0.4
 rrefn vrefn_s vrefn 100
 vcm_src vcm_s 0 0.9
 rcm vcm_s vcm 100
-vth_src vth_s 0 0.902
+vth_src vth_s 0 0.9004
 rth vth_s vth 100
 vrp_src vrp_s 0 1.025
 rrp vrp_s vrp 10k

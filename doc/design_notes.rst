@@ -226,6 +226,12 @@ simulation balances the drops at 0.58.
 its transfer enable fell, and A's vrefn switch closed for 0.27 ns. The select gates now assert late
 and the transfer enables close slowly.
 
+**Summing nodes as core ports.** With the select switch gone, the core hands both summing nodes (xa,
+xb) to the comparator as ports in place of xc, and the stage has a new input, cmp_on, from the
+controller (bridged from the spare output bit). The transfer timing now reads each transfer's crossings
+on the transferring pair's own summing node. Probes of xa and xb name them at the stage level
+(``xadc.xstage.xa``), because a port of the extracted core has no inner name.
+
 Comparators
 -----------
 
@@ -405,6 +411,28 @@ after a wake-up was 1.5 to 1.8 ns longer than in the first transfer and read 10.
 (``comparator_wake``). Now 26 uA of the 50 uA tail stays on the pointed pair while down (xmb8), a little
 more than the 22 uA of the bleeds, so stage1 stays near its level and the coarse delay after a wake-up
 is no longer than the first transfer's. That part of the tail costs about 10 uA of the mean supply current.
+
+**Residue offset of the steered comparator.** With vth at 0.902 V the residue bench read offsets of
+4.71 mV at vcm for the first transfer and 4.78 and 4.81 mV for the later ones (tt, extracted core),
+against the row's 5 mV. Every transfer carries the same offset, as the review of the hand-over
+expected: at S the released input device turns off and its gate charge moves its floating summing node
+and vout, which the load pair samples. About 3.2 mV of residue a mV of vth, so vth is now 0.9004 V,
+which gives 0.16, 0.17 and 0.16 mV at tt and 1.59, 1.74 and 1.73 mV at ss_cold, with departures up to
+0.16 and 0.20 mV (``residue``, extracted core).
+
+**Supply current.** The comparator draws about 70 uA while on and 30 uA while down (the references and
+the part of the tail that stays on). The ``supply_current`` bench takes the larger of two conversions,
+and the first after reset keeps the comparator on in its clock 0, so it reads 61.2 uA at tt against
+our own 60 uA (59.0 uA for the second conversion). A version with 24 uA left on (xmb8 at 12 units,
+the switched part at 13) read 60.7 and 58.2 uA, with 2 uA of diode current a side at ss_cold and less
+margin against the bleed sources at the other corners, so it was not kept. The version with the whole
+tail switched off was not measured on this bench (its one run had a stale controller build); its
+coarse delay after a wake-up missed 10 ns at ss_cold (above). The 45 uA we aimed at needs the bleed
+sources kept out of triode without current, for example with a smaller gate area, which costs offset.
+
+**Offset of the steered comparator.** Over 30 mismatch samples at tt the worst offset is 2.68 mV
+(sample 26) and the sigma 1.15 mV (``block_tdc_offset``, schematic), inside our own 3 mV, against 3.23 mV
+before. The bleeds carry 11 uA of 25 uA a side rather than 10 of 20, and the diodes are the same size.
 
 **Bit comparator kickback.** A fast tail kicked about 3 fC into the 10 kOhm reference and decided
 wrongly by tens of mV; a weak tail fixed it. An SR latch whose NAND gates loaded the latch nodes
