@@ -3,14 +3,15 @@
 
 * bias mirror
 xmb0 ib ib avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2 uA reference, unit of every NMOS leg
-xmb1 tail_mirror ib avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=12 mult=12 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 24 uA of the 50 uA tail, switched
-xmb8 tail_on ib avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=13 mult=13 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 26 uA, on while down
+xmb1 tail_mirror ib avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=25 mult=25 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 50 uA tail
 xmb2 pbias ib avss avss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1 uA into the PMOS reference
 xmb3 pbias pbias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1 uA reference
 xmb4 tail2_mirror pbias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 12 uA, halves the second stage's noise power
 xmb5 tail3_mirror ib avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4 uA
-xmb6 pbleed ib avss avss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1 uA into the bleed reference
-xmb7 pbleed pbleed avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit of the bleed sources
+* The bleed reference runs at 4 uA so that pbleed recovers within the preset from the bleed sources'
+* channel charge, which moves it when they enter and leave triode around a power-down.
+xmb6 pbleed ib avss avss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 4 uA into the bleed reference
+xmb7 pbleed pbleed avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 uA a unit, as in the bleed sources
 
 * Every tail mirrors ib, so a swing on ib moves all stages at once. 2 pF holds it still and filters
 * the bias noise, which the floating summing node turns into input noise through xm1a's gate: the
@@ -20,11 +21,7 @@ xcib ib avss sky130_fd_pr__cap_mim_m3_1 w=31.7 l=31.7  $ 2 pF, 1.5 uV less at ff
 * power-down and tail steering
 * Each switch sits in the drain of a mirror, so no bias is held on a node that can start empty, and
 * the tail switches add no noise at the inputs. The reference legs above stay on.
-* While down, 26 uA of the tail stays on the pointed pair, a little more than the 22 uA of the bleed
-* sources. Stage1 then stays within about 0.2 V of its level and the bleeds stay saturated. With the
-* whole tail off, stage1 rose to avdd, the bleeds' channel charge moved pbleed by 50 mV, and its
-* 1 uA diode took hundreds of ns to restore it (coarse delay 1.8 ns longer after a wake-up).
-xon1 tail_on on tail_mirror avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 24 uA, about 5 mV
+xon1 tail_on on tail_mirror avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 50 uA, about 10 mV
 xsel_a tail_a sel_a tail_on avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ tail to pair A's input
 xsel_b tail_b sel_b tail_on avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ tail to pair B's input
 xon2 tail2 on_b tail2_mirror avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -43,7 +40,7 @@ xm2b stage1_m inm tail_b avss sky130_fd_pr__nfet_01v8 w=140 l=0.3 nf=4 ad=20.3 a
 * which peaked the floating summing node near 50 MHz.
 * Regular-Vt bleed sources carry 11 of each side's 25 uA, so the diodes run at 14 uA and the stage
 * gains about 7. Regular Vt matches 2.4 times better than low Vt for the area. While the comparator
-* is down the bleeds stay on and the diodes carry about 2 uA.
+* is down the bleeds pull stage1 to avdd and carry no current.
 xm3 stage1_p stage1_p avdd avdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 14 uA
 xm4 stage1_m stage1_m avdd avdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ matched to xm3
 xm5 stage1_p pbleed avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 m=11 mult=11 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 11 uA, 176 um2
