@@ -383,10 +383,10 @@ bleeds carry 11 uA. A second stage at 8 uA instead made fs_hot worse (170 uV).
 **Coarse delay with four input devices.** The first steered version (bleeds at 15 uA a side, one-finger
 input devices) had a coarse delay of 11.6 to 12.9 ns against 10 ns (``block_tdc_delay``, extracted
 core), because four input devices' drains and larger bleed sources loaded stage1. Four fingers halve
-the input devices' drain junctions, and the bleeds carry 11 uA, which gives 7.8 to 8.1 ns coarse and
-11.7 to 12.8 ns fine at the three corners. Bleeds of 12 and 13 uA gave 8.7 and 9.4 ns at ss_cold.
-One run had xm6 left at 15 units beside xm5 at 10, a 5 uA offset on stage1 that read as a fine delay
-of 55 to 86 ns, since at the fine slope 1 mV of offset is about 7 ns.
+the input devices' drain junctions, and the bleeds carry 11 uA, which gives 8.4 to 8.9 ns coarse and
+11.7 to 12.8 ns fine at the three corners. Bleeds of 12 and 13 uA gave 8.7 and 9.4 ns at ss_cold with
+the bleed reference at 1 uA. One run had xm6 left at 15 units beside xm5 at 10, a 5 uA offset on
+stage1 that read as a fine delay of 55 to 86 ns, since at the fine slope 1 mV of offset is about 7 ns.
 
 **Power-down.** The comparator sleeps while no summing node that it reads can sample or be decided.
 The logic's output awake is cmp_on from the controller and the inverse of the strobe. The strobe
@@ -400,17 +400,20 @@ down, so the output reads not crossed and the level leg carries no current. At a
 wakes with the preset, and a crossed reading of the new pair's held residue in the preset is harmless
 because the run has not started. The ``comparator_wake`` bench starts the stage from power-up with ib,
 pbias and pbleed at 0 V, runs a first transfer and then a transfer after a sleep. It reads no crossing
-latch set at the preset end, a coarse delay of 8.2 to 8.3 ns for the first transfer and 7.8 ns after
-the wake-up, with 35.7 ns from the wake-up to the preset end at ff_hot and 27.2 ns at ff, 1.98 V and
-0 C, the shortest preset of the crossed corners (schematic comparator, extracted core).
+latch set at the preset end, a coarse delay of 8.6 to 8.9 ns for the first transfer and 8.9 to 9.4 ns
+after the wake-up (tt, ss_cold, ff_hot), with 35.7 ns from the wake-up to the preset end at ff_hot
+and FFCOLD at ff, 1.98 V and 0 C, the shortest preset of the crossed corners (schematic comparator,
+extracted core).
 
-**Bleed sources kicked at the wake-up.** With the whole tail switched off, stage1 rose to avdd while
-the comparator slept and the bleed sources left saturation. Their channel charge moved pbleed by about
-50 mV at the wake-up, and its 1 uA diode took some hundreds of ns to restore it, so the coarse delay
-after a wake-up was 1.5 to 1.8 ns longer than in the first transfer and read 10.1 ns at ss_cold
-(``comparator_wake``). Now 26 uA of the 50 uA tail stays on the pointed pair while down (xmb8), a little
-more than the 22 uA of the bleeds, so stage1 stays near its level and the coarse delay after a wake-up
-is no longer than the first transfer's. That part of the tail costs about 10 uA of the mean supply current.
+**Bleed sources kicked at the wake-up.** While the comparator sleeps, stage1 rises to avdd and the
+bleed sources enter triode. Their channel charge moved pbleed by about 50 mV at the wake-up, and with
+a 1 uA reference diode pbleed took some hundreds of ns to recover, so the coarse delay after a
+wake-up read 10.1 ns at ss_cold, 1.8 ns more than in the first transfer (``comparator_wake``). Two
+fixes were run. Keeping 26 uA of the tail on the pointed pair while down, a little more than the
+22 uA of the bleeds, kept them saturated and gave 7.8 ns after a wake-up, but cost about 10 uA of mean
+supply current (below). The bleed reference now runs at 4 uA (xmb6 and xmb7 at four units) with the
+whole tail switched, which gives 8.9 to 9.4 ns after a wake-up and 8.6 to 8.9 ns in the first
+transfer at the three corners, for 3 uA of supply current.
 
 **Residue offset of the steered comparator.** With vth at 0.902 V the residue bench read offsets of
 4.71 mV at vcm for the first transfer and 4.78 and 4.81 mV for the later ones (tt, extracted core),

@@ -38,9 +38,9 @@
 | larger offset of the two bit comparators, every mismatch sample, well inside the 125 mV of redundancy | at most 40 | 25.087 | mV | tt sample 28 | 2.913 | 25.087 | met on the schematic |
 | shorter preset one-shot of the two pairs | at least 20 | 35.4 | ns | ff_hot | 35.4 | 51.723 | met on the schematic |
 | longer preset one-shot of the two pairs | at most 80 | 51.777 | ns | ss_cold | 36.52 | 51.777 | met on the schematic |
-| comparator input noise at 85 C and 1.62 V at each process corner, an estimate from .noise | at most 150 | 137.87 | uV rms | ss_cold temp=85 vdd=1.62 | 132.16 | 137.87 | met on the schematic |
-| coarse comparator delay of the first transfer after power-up with the comparator's bias nodes at 0 V | at most 10 | 8.312 | ns | ss_cold | 8.191 | 8.312 | met on the schematic |
-| fine comparator delay of the first transfer after power-up with the comparator's bias nodes at 0 V | at most 50 | 12.902 | ns | ff_hot | 12.233 | 12.902 | met on the schematic |
-| coarse comparator delay of a transfer whose comparator woke at the swap | at most 10 | 7.839 | ns | ff_hot | 7.832 | 7.839 | met on the schematic |
-| fine comparator delay of a transfer whose comparator woke at the swap | at most 50 | 12.954 | ns | ff_hot | 12.138 | 12.954 | met on the schematic |
+| comparator input noise at 85 C and 1.62 V at each process corner, an estimate from .noise | at most 150 | 137.47 | uV rms | ss_cold temp=85 vdd=1.62 | 131.14 | 137.47 | met on the schematic |
+| coarse comparator delay of the first transfer after power-up with the comparator's bias nodes at 0 V | at most 10 | 8.882 | ns | ss_cold | 8.61 | 8.882 | met on the schematic |
+| fine comparator delay of the first transfer after power-up with the comparator's bias nodes at 0 V | at most 50 | 12.916 | ns | ff_hot | 12.126 | 12.916 | met on the schematic |
+| coarse comparator delay of a transfer whose comparator woke at the swap | at most 10 | 9.395 | ns | tt | 8.926 | 9.395 | met on the schematic |
+| fine comparator delay of a transfer whose comparator woke at the swap | at most 50 | 12.901 | ns | ff_hot | 12 | 12.901 | met on the schematic |
 | comparator output, first-crossing latch or below-ground latch reading crossed at the end of the preset after a wake-up | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
