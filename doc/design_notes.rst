@@ -423,17 +423,14 @@ and vout, which the load pair samples. About 3.2 mV of residue a mV of vth, so v
 which gives 0.16, 0.17 and 0.16 mV at tt and 1.59, 1.74 and 1.73 mV at ss_cold, with departures up to
 0.16 and 0.20 mV (``residue``, extracted core).
 
-**Supply current.** The comparator draws about 70 uA while on and 30 uA while down (the references and
-the part of the tail that stays on). The ``supply_current`` bench takes the larger of two conversions,
-and the first after reset keeps the comparator on in its clock 0, so it reads 61.2 uA at tt against
-our own 60 uA (59.0 uA for the second conversion). A version with 24 uA left on (xmb8 at 12 units, the
-switched part at 13) read 60.7 and 58.2 uA, and 7.8 ns of coarse delay after a wake-up at ss_cold
-(``comparator_wake``), but it leaves only about 1 uA a side for the diodes while down, which the
-corner and mismatch spreads of the bleed sources could take, so it was not kept. The version with the
-whole tail switched off was not measured on this bench (its one run had a stale controller build),
-and its coarse delay after a wake-up missed 10 ns at ss_cold (above). The 45 uA we aimed at needs the
-bleed sources kept out of triode without current, for example with a smaller gate area, which costs
-offset.
+**Supply current.** The comparator draws about 73 uA while on and 7 uA while down (its references,
+with the bleed reference at 4 uA). The ``supply_current`` bench takes the larger of two conversions,
+and the first after reset keeps the comparator on in its clock 0, so it reads 54.7 uA at tt (50.7 uA
+for the second conversion), against 67.5 uA before and our own 60 uA. On the way there, with the bleed
+reference at 1 uA, the whole tail switched read 51.4 and 47.8 uA but missed the coarse delay after a
+wake-up (above), 26 uA of tail left on read 61.2 and 59.0 uA, and 24 uA left on read 60.7 and 58.2 uA
+with only about 1 uA a side for the diodes while down. The 45 uA we aimed at needs the comparator on
+for less of each transfer, since it is on from the swap to the strobe, about 60 % of a conversion.
 
 **Offset of the steered comparator.** Over 30 mismatch samples at tt the worst offset is 2.68 mV
 (sample 26) and the sigma 1.15 mV (``block_tdc_offset``, schematic), inside our own 3 mV, against 3.23 mV
