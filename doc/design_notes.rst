@@ -370,8 +370,8 @@ plate is on vcm, so its device is on and settled when the top plate opens, and t
 the xc port or its four switches.
 
 **Noise of the steered comparator.** With a 50 uA tail, bleed sources of 11 uA a side and four-finger
-input devices, the comparator reads 110, 104 and 128 uV (tt, ss_cold, ff_hot), 134, 138 and 132 uV
-at 85 C and 1.62 V (tt, ss and ff transistors), and 100 to 147 uV at the eight crossed corners, worst
+input devices, the comparator reads 110, 103 and 127 uV (tt, ss_cold, ff_hot), 134, 137 and 131 uV
+at 85 C and 1.62 V (tt, ss and ff transistors), and 100 to 146 uV at the eight crossed corners, worst
 at fs_hot (``comparator_noise``, schematic). A split by device at ff_hot put 25 % of the noise power
 in the bias (ib's diode, the bias mirror and the tail mirror): the tail's noise moves the pair's
 source, the floating summing node follows it through xm1a's gate capacitance and the vth side does
@@ -402,8 +402,8 @@ because the run has not started. The ``comparator_wake`` bench starts the stage 
 pbias and pbleed at 0 V, runs a first transfer and then a transfer after a sleep. It reads no crossing
 latch set at the preset end, a coarse delay of 8.6 to 8.9 ns for the first transfer and 8.9 to 9.4 ns
 after the wake-up (tt, ss_cold, ff_hot), with 35.7 ns from the wake-up to the preset end at ff_hot
-and FFCOLD at ff, 1.98 V and 0 C, the shortest preset of the crossed corners (schematic comparator,
-extracted core).
+and 27.2 ns at ff, 1.98 V and 0 C, the shortest preset of the crossed corners, where the delays
+read 8.1 and 8.9 ns (schematic comparator, extracted core).
 
 **Bleed sources kicked at the wake-up.** While the comparator sleeps, stage1 rises to avdd and the
 bleed sources enter triode. Their channel charge moved pbleed by about 50 mV at the wake-up, and with
@@ -416,12 +416,14 @@ whole tail switched, which gives 8.9 to 9.4 ns after a wake-up and 8.6 to 8.9 ns
 transfer at the three corners, for 3 uA of supply current.
 
 **Residue offset of the steered comparator.** With vth at 0.902 V the residue bench read offsets of
-4.71 mV at vcm for the first transfer and 4.78 and 4.81 mV for the later ones (tt, extracted core),
-against the row's 5 mV. Every transfer carries the same offset, as the review of the hand-over
-expected: at S the released input device turns off and its gate charge moves its floating summing node
-and vout, which the load pair samples. About 3.2 mV of residue a mV of vth, so vth is now 0.9004 V,
-which gives 0.16, 0.17 and 0.16 mV at tt and 1.59, 1.74 and 1.73 mV at ss_cold, with departures up to
-0.16 and 0.20 mV (``residue``, extracted core).
+4.71 mV at vcm for the first transfer and 4.78 and 4.81 mV for the later ones (tt, extracted core, with
+26 uA of the tail left on while down), against the row's 5 mV. Every transfer carries the same offset,
+as the review of the hand-over expected: at S the released input device turns off and its gate charge
+moves its floating summing node and vout, which the load pair samples. About 3.2 mV of residue a mV of
+vth, so vth is now 0.9004 V. With the final comparator the offsets are 0.32, 0.35 and 0.22 mV at tt,
+1.78, 1.90 and 1.79 mV at ss_cold and -0.62, -1.33 and -1.55 mV at ff_hot, with departures up to
+0.16, 0.19 and 0.29 mV
+(``residue``, extracted core).
 
 **Supply current.** The comparator draws about 73 uA while on and 7 uA while down (its references,
 with the bleed reference at 4 uA). The ``supply_current`` bench takes the larger of two conversions,
