@@ -422,8 +422,7 @@ as the review of the hand-over expected: at S the released input device turns of
 moves its floating summing node and vout, which the load pair samples. About 3.2 mV of residue a mV of
 vth, so vth is now 0.9004 V. With the final comparator the offsets are 0.32, 0.35 and 0.22 mV at tt,
 1.78, 1.90 and 1.79 mV at ss_cold and -0.62, -1.33 and -1.55 mV at ff_hot, with departures up to
-0.16, 0.19 and 0.29 mV
-(``residue``, extracted core).
+0.16, 0.19 and 0.29 mV (``residue``, extracted core).
 
 **Supply current.** The comparator draws about 73 uA while on and 7 uA while down (its references,
 with the bleed reference at 4 uA). The ``supply_current`` bench takes the larger of two conversions,
