@@ -433,9 +433,9 @@ wake-up (above), 26 uA of tail left on read 61.2 and 59.0 uA, and 24 uA left on 
 with only about 1 uA a side for the diodes while down. The 45 uA we aimed at needs the comparator on
 for less of each transfer, since it is on from the swap to the strobe, about 60 % of a conversion.
 
-**Offset of the steered comparator.** Over 30 mismatch samples at tt the worst offset is 2.68 mV
-(sample 26) and the sigma 1.15 mV (``block_tdc_offset``, schematic), inside our own 3 mV, against 3.23 mV
-before. The bleeds carry 11 uA of 25 uA a side rather than 10 of 20, and the diodes are the same size.
+**Offset of the steered comparator.** Over 30 mismatch samples at tt the worst offset is 2.53 mV
+(sample 9) and the sigma 1.16 mV (``block_tdc_offset``, schematic), inside our own 3 mV, against
+3.23 mV before. The bleeds carry 11 uA of 25 uA a side rather than 10 of 20, with the same diodes.
 
 **Bit comparator kickback.** A fast tail kicked about 3 fC into the 10 kOhm reference and decided
 wrongly by tens of mV; a weak tail fixed it. An SR latch whose NAND gates loaded the latch nodes
