@@ -405,6 +405,12 @@ after the wake-up (tt, ss_cold, ff_hot), with 35.7 ns from the wake-up to the pr
 and 27.2 ns at ff, 1.98 V and 0 C, the shortest preset of the crossed corners, where the delays
 read 8.1 and 8.9 ns (schematic comparator, extracted core).
 
+**Converter with the power-down.** The staircase at tt reads 71, 968, 199, 840, 327, 712, 456 and 584,
+worst 0.46 LSB after gain and offset, with 416 ns from S to the next edge, a lowest summing node of
+0.41 V and the converter's longest coarse delay 9.56 ns against 10 ns (``staircase``, extracted core,
+1408 s of CPU). One conversion of 0.7198 V from reset takes 13,240 time points at tt against 12,312
+with the former comparator, and 13,173 against 12,984 at ss_cold, both reading 327 at tt.
+
 **Bleed sources kicked at the wake-up.** While the comparator sleeps, stage1 rises to avdd and the
 bleed sources enter triode. Their channel charge moved pbleed by about 50 mV at the wake-up, and with
 a 1 uA reference diode pbleed took some hundreds of ns to recover, so the coarse delay after a
