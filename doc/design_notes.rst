@@ -409,7 +409,8 @@ read 8.1 and 8.9 ns (schematic comparator, extracted core).
 worst 0.46 LSB after gain and offset, with 416 ns from S to the next edge, a lowest summing node of
 0.41 V and the converter's longest coarse delay 9.56 ns against 10 ns (``staircase``, extracted core,
 1408 s of CPU). One conversion of 0.7198 V from reset takes 13,240 time points at tt against 12,312
-with the former comparator, and 13,173 against 12,984 at ss_cold, both reading 327 at tt.
+with the former comparator, 13,173 against 12,984 at ss_cold and 12,371 against 11,828 at ff_hot
+(codes 327, 329 and 326 against 327, 327 and 325).
 
 **Bleed sources kicked at the wake-up.** While the comparator sleeps, stage1 rises to avdd and the
 bleed sources enter triode. Their channel charge moved pbleed by about 50 mV at the wake-up, and with
