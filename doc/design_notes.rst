@@ -226,6 +226,12 @@ simulation balances the drops at 0.58.
 its transfer enable fell, and A's vrefn switch closed for 0.27 ns. The select gates now assert late
 and the transfer enables close slowly.
 
+**Summing nodes as core ports.** With the select switch gone, the core hands both summing nodes (xa,
+xb) to the comparator as ports in place of xc, and the stage has a new input, cmp_on, from the
+controller (bridged from the spare output bit). The transfer timing now reads each transfer's crossings
+on the transferring pair's own summing node. Probes of xa and xb name them at the stage level
+(``xadc.xstage.xa``), because a port of the extracted core has no inner name.
+
 Comparators
 -----------
 
@@ -351,6 +357,92 @@ from S to the next edge fell to 350 ns (tt) and 178 ns (ss_cold) against 100 ns 
 ``staircase``, extracted core). The converter's coarse delay rose from 6.2 to 7.6 ns at ss_cold,
 which at about 12 V/us accounts for some 17 mV more overshoot at vout, or 45 ns of fine ramp; the rest
 of the longer fine phase is not accounted for yet.
+
+**Select switch out of the signal path.** The core's select switch between a summing node and the
+comparator gave about a quarter of the noise power at the hot corners, and its share did not fall
+with the comparator's current. Each pair's summing node is now the gate of its own input device
+(xm1a for xa, xm1b for xb), each against its own copy of the vth device. The two pairs' drains are in
+parallel on the first-stage loads, and the tail current is steered between them by switches in the
+tail's drain (xsel_a, xsel_b), driven by the comparator pointer (gcmp_a, gcmp_b). The pair without
+tail current is off. A switch in series with an input device's source would add its own thermal noise,
+so the steering stays in the drain. The pointer still moves to the load pair at S while that pair's top
+plate is on vcm, so its device is on and settled when the top plate opens, and the core no longer has
+the xc port or its four switches.
+
+**Noise of the steered comparator.** With a 50 uA tail, bleed sources of 11 uA a side and four-finger
+input devices, the comparator reads 110, 103 and 127 uV (tt, ss_cold, ff_hot), 134, 137 and 131 uV
+at 85 C and 1.62 V (tt, ss and ff transistors), and 100 to 146 uV at the eight crossed corners, worst
+at fs_hot (``comparator_noise``, schematic). A split by device at ff_hot put 25 % of the noise power
+in the bias (ib's diode, the bias mirror and the tail mirror): the tail's noise moves the pair's
+source, the floating summing node follows it through xm1a's gate capacitance and the vth side does
+not. Twice the capacitance on ib (2 pF) took ff_hot from 136.6 to 132.7 uV; 3 pF gave 130.9 uV and a
+0.5 pF capacitor on pbleed nothing. With bleeds of 10 uA a side fs_hot read 150.8 uV, because the
+lower first-stage gain lets the second stage count for more (xm7 to xm10, 28 % at fs_hot), so the
+bleeds carry 11 uA. A second stage at 8 uA instead made fs_hot worse (170 uV).
+
+**Coarse delay with four input devices.** The first steered version (bleeds at 15 uA a side, one-finger
+input devices) had a coarse delay of 11.6 to 12.9 ns against 10 ns (``block_tdc_delay``, extracted
+core), because four input devices' drains and larger bleed sources loaded stage1. Four fingers halve
+the input devices' drain junctions, and the bleeds carry 11 uA, which gives 8.4 to 8.9 ns coarse and
+11.7 to 12.8 ns fine at the three corners. Bleeds of 12 and 13 uA gave 8.7 and 9.4 ns at ss_cold with
+the bleed reference at 1 uA. One run had xm6 left at 15 units beside xm5 at 10, a 5 uA offset on
+stage1 that read as a fine delay of 55 to 86 ns, since at the fine slope 1 mV of offset is about 7 ns.
+
+**Power-down.** The comparator sleeps while no summing node that it reads can sample or be decided.
+The logic's output awake is cmp_on from the controller and the inverse of the strobe. The strobe
+already holds from the load pair's top plate opening (after S) until the swap that ends the run, and
+in the second half of clock 2 after the first-digit strobe, so no separate sleep latch is needed.
+cmp_on is low in clock 0 of every conversion after the first (reset value 1), so the comparator is on
+from reset release to the first sample and wakes a whole clock before the clock-2 edge. The switches
+sit in the drains of the tail, second-stage and third-stage mirrors (xon1, xon2, xon3), the reference
+legs (ib with its 2 pF, pbias, pbleed) stay on, and a small device (xhold) holds stage3 high while
+down, so the output reads not crossed and the level leg carries no current. At a swap the comparator
+wakes with the preset, and a crossed reading of the new pair's held residue in the preset is harmless
+because the run has not started. The ``comparator_wake`` bench starts the stage from power-up with ib,
+pbias and pbleed at 0 V, runs a first transfer and then a transfer after a sleep. It reads no crossing
+latch set at the preset end, a coarse delay of 8.6 to 8.9 ns for the first transfer and 8.9 to 9.4 ns
+after the wake-up (tt, ss_cold, ff_hot), with 35.7 ns from the wake-up to the preset end at ff_hot
+and 27.2 ns at ff, 1.98 V and 0 C, the shortest preset of the crossed corners, where the delays
+read 8.1 and 8.9 ns (schematic comparator, extracted core).
+
+**Converter with the power-down.** The staircase at tt reads 71, 968, 199, 840, 327, 712, 456 and 584,
+worst 0.46 LSB after gain and offset, with 416 ns from S to the next edge, a lowest summing node of
+0.41 V and the converter's longest coarse delay 9.56 ns against 10 ns (``staircase``, extracted core,
+1408 s of CPU). One conversion of 0.7198 V from reset takes 13,240 time points at tt against 12,312
+with the former comparator, 13,173 against 12,984 at ss_cold and 12,371 against 11,828 at ff_hot
+(codes 327, 329 and 326 against 327, 327 and 325).
+
+**Bleed sources kicked at the wake-up.** While the comparator sleeps, stage1 rises to avdd and the
+bleed sources enter triode. Their channel charge moved pbleed by about 50 mV at the wake-up, and with
+a 1 uA reference diode pbleed took some hundreds of ns to recover, so the coarse delay after a
+wake-up read 10.1 ns at ss_cold, 1.8 ns more than in the first transfer (``comparator_wake``). Two
+fixes were run. Keeping 26 uA of the tail on the pointed pair while down, a little more than the
+22 uA of the bleeds, kept them saturated and gave 7.8 ns after a wake-up, but cost about 10 uA of mean
+supply current (below). The bleed reference now runs at 4 uA (xmb6 and xmb7 at four units) with the
+whole tail switched, which gives 8.9 to 9.4 ns after a wake-up and 8.6 to 8.9 ns in the first
+transfer at the three corners, for 3 uA of supply current.
+
+**Residue offset of the steered comparator.** With vth at 0.902 V the residue bench read offsets of
+4.71 mV at vcm for the first transfer and 4.78 and 4.81 mV for the later ones (tt, extracted core, with
+26 uA of the tail left on while down), against the row's 5 mV. Every transfer carries the same offset,
+as the review of the hand-over expected: at S the released input device turns off and its gate charge
+moves its floating summing node and vout, which the load pair samples. About 3.2 mV of residue a mV of
+vth, so vth is now 0.9004 V. With the final comparator the offsets are 0.32, 0.35 and 0.22 mV at tt,
+1.78, 1.90 and 1.79 mV at ss_cold and -0.62, -1.33 and -1.55 mV at ff_hot, with departures up to
+0.16, 0.19 and 0.29 mV (``residue``, extracted core).
+
+**Supply current.** The comparator draws about 73 uA while on and 7 uA while down (its references,
+with the bleed reference at 4 uA). The ``supply_current`` bench takes the larger of two conversions,
+and the first after reset keeps the comparator on in its clock 0, so it reads 54.7 uA at tt (50.7 uA
+for the second conversion), against 67.5 uA before and our own 60 uA. On the way there, with the bleed
+reference at 1 uA, the whole tail switched read 51.4 and 47.8 uA but missed the coarse delay after a
+wake-up (above), 26 uA of tail left on read 61.2 and 59.0 uA, and 24 uA left on read 60.7 and 58.2 uA
+with only about 1 uA a side for the diodes while down. The 45 uA we aimed at needs the comparator on
+for less of each transfer, since it is on from the swap to the strobe, about 60 % of a conversion.
+
+**Offset of the steered comparator.** Over 30 mismatch samples at tt the worst offset is 2.53 mV
+(sample 9) and the sigma 1.16 mV (``block_tdc_offset``, schematic), inside our own 3 mV, against
+3.23 mV before. The bleeds carry 11 uA of 25 uA a side rather than 10 of 20, with the same diodes.
 
 **Bit comparator kickback.** A fast tail kicked about 3 fC into the 10 kOhm reference and decided
 wrongly by tens of mV; a weak tail fixed it. An SR latch whose NAND gates loaded the latch nodes
