@@ -7,7 +7,6 @@ ngspice session. The ripple starts at clock 0 of the conversion at 0, 45, ... 31
 import os
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from measure.codes import rms_change
 from measure.records import RecordError, read_codes
@@ -18,7 +17,6 @@ AMPLITUDE = 0.01
 PHASES = [45 * k for k in range(8)]
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONTROLLER = "cbsc_ctrl.vvp"
-WORKERS = 3
 INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 
@@ -86,13 +84,10 @@ def main():
     with open(top, "w") as handle:
         handle.write(top_text)
 
-    # three runs at a time, one thread each, so the bench does not trail the rest of a sign-off run
-    jobs = [(os.path.join(folder, "quiet"), deck(header, netlist, top, 0, 0))]
-    jobs += [(os.path.join(folder, f"phase_{phase}"), deck(header, netlist, top, AMPLITUDE, phase))
+    # one run at a time: signoff already runs benches and corners side by side on every core
+    reference = run(os.path.join(folder, "quiet"), deck(header, netlist, top, 0, 0))
+    codes = [run(os.path.join(folder, f"phase_{phase}"), deck(header, netlist, top, AMPLITUDE, phase))
              for phase in PHASES]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(lambda job: run(*job), jobs))
-    reference, codes = results[0], results[1:]
     for phase, code in zip(PHASES, codes):
         print(f"phase {phase} deg: code {code} against {reference}")
     print(f"reference_code = {reference}")

@@ -130,3 +130,32 @@ def test_ripple_refuses_to_run_outside_signoff(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "SIGNOFF_DIR is not set" in result.stderr
+
+
+def test_ripple_runs_its_decks_one_at_a_time(tmp_path, monkeypatch, capsys):
+    import threading
+    import time
+    import measure.ripple as ripple
+
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path))
+    lock = threading.Lock()
+    state = {"running": 0, "most": 0, "decks": []}
+
+    def fake_run(folder, text):
+        with lock:
+            state["running"] += 1
+            state["most"] = max(state["most"], state["running"])
+        state["decks"].append(text)
+        time.sleep(0.05)
+        with lock:
+            state["running"] -= 1
+        return 500 if folder.endswith("quiet") else 502
+
+    monkeypatch.setattr(ripple, "run", fake_run)
+    ripple.main()
+    values = figures(capsys.readouterr().out)
+    assert state["most"] == 1
+    assert len(state["decks"]) == 9
+    assert values["reference_code"] == 500
+    assert values["code_change_lsb_rms"] == pytest.approx(2.0)
