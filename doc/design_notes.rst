@@ -171,6 +171,95 @@ residue 15 to 20 and the over-range 19 to 20 minutes a corner, the ripple bench 
 corner and the supply current 11 minutes (wall time of each run with the machine full). That is still far over the 200 CPU minutes we aim at, and the
 cut that is left lies in the logic's and drivers' device count and switching chains.
 
+**Where the points of a transfer go.** One conversion of 1.3375 V from reset at tt (extracted core,
+Gear trtol 0.5 with KLU, ``rusage all`` after ``run``) took 13,053 time points, 3,736 of them
+rejected, and 168 s of CPU; two back-to-back conversions of 1.3448 and 0.5948 V took 25,166 points and
+317 s and read 967 and 199. The accepted points of the single conversion, by phase of the clock period
+(14 periods), with the same deck at trtol 1 and ``chgtol=1e-13`` beside them:
+
+================================  ===========  =====================
+Phase of the period               trtol 0.5    trtol 1, chgtol 1e-13
+================================  ===========  =====================
+4 ns after the rising edge        135 (20 %)   39 (14 %)
+4 ns after the falling edge       11 (2 %)     6 (2 %)
+coarse ramp (e1 high)             207 (31 %)   82 (30 %)
+fine ramp (e2 high)               82 (12 %)    47 (17 %)
+100 ns after the fine ramp ends   169 (25 %)   46 (17 %)
+rest, at the 10 ns maximum step   62 (9 %)     52 (19 %)
+a period                          665          272
+================================  ===========  =====================
+
+Within the coarse ramp the points gather where the preset ends (about 45 a period at 40 to 50 ns) and
+at the coarse crossing (about 50 at 100 to 120 ns). The quiet parts of a period, stepped at the 10 ns
+maximum, hold under a tenth of the points, so a longer maximum step would gain little. The 100 ns
+after the fine ramp hold S, the comparator hand-over, the top-plate opening and the strobe.
+
+**Looser tolerances per bench.** The charge tolerance is the strongest lever. On the single conversion
+at tt, ``chgtol=1e-13`` took 6,420 points and 110 s, trtol 1 with ``chgtol=1e-13`` 4,945 points and
+90 s, both reading 959, while trtol 1 with ``chgtol=1e-12`` (2,229 points, 44 s) read 960. The two
+back-to-back conversions read 967 and 199 at tt and ss_cold and 965 and 197 at ff_hot under trtol 0.5,
+under trtol 0.5 with ``chgtol=5e-14`` and under trtol 1 with ``chgtol=1e-13``, at 163 to 185 s of CPU
+for the loosest against 317 to 382 s. The single 1.3375 V conversion is a poor check at ff_hot: it
+read 957 under trtol 0.25, 0.5 and 1 with ``chgtol=1e-13`` but 958 under ``chgtol=5e-14``, because
+1.3375 V lies exactly 960 LSB above vrefn, on a code edge, and the last two digit decisions differ.
+The staircase's inputs lie mid-code.
+
+The benches' own figures are the finer test, and most moved:
+
+- Staircase (tt): the codes held under every setting tried, but the strobe after the top-plate opening
+  fell from 0.258 to 0.017 ns under ``chgtol=5e-14`` and under trtol 1 with ``chgtol=1e-13``. In one
+  transfer (in most of them at the looser setting) one step spans the top-plate gate's fall and the
+  strobe, so the row reads the interpolation and not the circuit. The fine delay also moved from
+  12.00 to 12.39 ns at the looser setting. Under trtol 1 alone the rows held within 0.02 ns except
+  the edge-to-S margin (349.7 to 349.2 ns), for 1,067 s of CPU against 1,112 s, which is within the
+  noise of a loaded machine. The staircase keeps the sign-off's setting.
+- Over-range (ff_hot): under trtol 1 with ``chgtol=1e-13`` a transfer at 1.400 V that timed out
+  with its status set before stalled without it, so the stalled count went from 0 to 1. At tt the
+  same setting kept every figure at 361 s of CPU against 643 s. The bench keeps the sign-off's
+  setting.
+- Supply ripple (tt): under trtol 1 with ``chgtol=1e-13`` the 135 degree run read 307 instead of
+  306, and the rms change went from 0.6124 to 0.5 LSB. That run reads 306 under trtol 0.25, under
+  trtol 0.5 and under ``chgtol=5e-14`` (114 s of CPU against 200 s at trtol 0.25). With
+  ``chgtol=5e-14`` the bench read the same codes at tt as before (0.6124 LSB, 1,163 s of CPU against 1,653 s) and 0.5 LSB
+  at ss_cold, as the clean-clone run did, but 0 at ff_hot against that run's 0.3536 (one of eight
+  runs one code away). The bench keeps the sign-off's setting. Its figure is made of single-code steps
+  of conversions that sit near a code edge, so it moves with any change of step.
+
+The supply-current bench reads a mean current and the residue bench residues, so both keep the tight
+setting.
+
+**The supply-ripple bench's pool.** The bench ran its nine decks three at a time inside signoff's own
+parallel jobs, so the load reached 15 on 8 cores. It now runs them one after another: 1,653 s of CPU
+and 28.6 minutes at tt with a load of about 9, within the bench's hour.
+
+**CPU by bench.** The table estimates a whole sign-off's CPU from single runs at tt times the
+number of runs a sign-off makes (three corners, plus three mismatch samples for the staircase). The
+runs were made beside up to nine other processes on 8 cores, so their CPU seconds carry 20 to 30 % of
+noise. Benches not run here are marked.
+
+======================  ====  ==========================================  ==========
+Bench                   Runs  CPU a run, tt (user and system)             Sign-off
+======================  ====  ==========================================  ==========
+staircase               6     1,112 s (``staircase``)                     111 min
+supply_ripple           3     1,653 s (``supply_ripple``, one at a time)  83 min
+overrange               3     643 s (``overrange``)                       32 min
+supply_current          3     324 s (``supply_current``)                  16 min
+residue                 3     not run; 13.4 min (note above)              40 min
+agreement               3     not run; taken as one staircase run         56 min
+sum of these                                                              338 min
+======================  ====  ==========================================  ==========
+
+No bench's setting changed, so the table stands before and after this round. Under the looser
+settings tried, the same runs took 527 s (staircase, trtol 1 with ``chgtol=1e-13``), 361 s
+(over-range) and 1,163 s (supply ripple, ``chgtol=5e-14``), which would have brought these benches
+to about 240 CPU minutes. The clean-clone run's 415 to 503 CPU minutes hold, besides them, the
+model's stage runs, the block benches, the core-ratio samples and the planted faults.
+
+This is still far over the 200 CPU minutes we aim at. The cut that is left is the one the notes
+above name: the device count of the logic and drivers, which sets the cost of every point, and the
+separate switching events after each clock edge and from the fine crossing to the strobe. No change
+to the switch drivers has been tried yet.
+
 Stage
 -----
 
