@@ -198,7 +198,7 @@ after the fine ramp hold S, the comparator hand-over, the top-plate opening and 
 at tt, ``chgtol=1e-13`` took 6,420 points and 110 s, trtol 1 with ``chgtol=1e-13`` 4,945 points and
 90 s, both reading 959, while trtol 1 with ``chgtol=1e-12`` (2,229 points, 44 s) read 960. The two
 back-to-back conversions read 967 and 199 at tt and ss_cold and 965 and 197 at ff_hot under trtol 0.5,
-under trtol 0.5 with ``chgtol=5e-14`` and under trtol 1 with ``chgtol=1e-13``, at 163 to 185 s of CPU
+under trtol 0.5 with ``chgtol=2.5e-14`` and ``5e-14`` and under trtol 1 with ``chgtol=1e-13``, at 163 to 185 s of CPU
 for the loosest against 317 to 382 s. The single 1.3375 V conversion is a poor check at ff_hot: it
 read 957 under trtol 0.25, 0.5 and 1 with ``chgtol=1e-13`` but 958 under ``chgtol=5e-14``, because
 1.3375 V lies exactly 960 LSB above vrefn, on a code edge, and the last two digit decisions differ.
@@ -220,9 +220,10 @@ The benches' own figures are the finer test, and most moved:
 - Supply ripple (tt): under trtol 1 with ``chgtol=1e-13`` the 135 degree run read 307 instead of
   306, and the rms change went from 0.6124 to 0.5 LSB. That run reads 306 under trtol 0.25, under
   trtol 0.5 and under ``chgtol=5e-14`` (114 s of CPU against 200 s at trtol 0.25). With
-  ``chgtol=5e-14`` the bench read the same codes at tt as before (0.6124 LSB, 1,163 s of CPU against 1,653 s) and 0.5 LSB
-  at ss_cold, as the clean-clone run did, but 0 at ff_hot against that run's 0.3536 (one of eight
-  runs one code away). The bench keeps the sign-off's setting. Its figure is made of single-code steps
+  ``chgtol=5e-14`` the bench read the same codes at tt as before (0.6124 LSB, 1,163 s of CPU against
+  1,653 s) and 0.5 LSB at ss_cold, as the clean-clone run did, but 0 at ff_hot against 0.3536,
+  because the 90 degree run read 305 where the tight setting reads 304 (``supply_ripple`` at ff_hot,
+  first five runs). The bench keeps the sign-off's setting. Its figure is made of single-code steps
   of conversions that sit near a code edge, so it moves with any change of step.
 
 The supply-current bench reads a mean current and the residue bench residues, so both keep the tight
