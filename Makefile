@@ -54,7 +54,7 @@ check: all layout test
 	done
 
 # block benches at the crossed corners, outside CI: a missed row still writes the record
-CROSSED_BENCHES := block_ramps block_tdc_offset block_tdc_delay block_bit_comparator block_preset comparator_noise
+CROSSED_BENCHES := block_ramps block_tdc_offset block_tdc_delay block_bit_comparator block_preset comparator_noise comparator_wake
 
 crossed:
 	-signoff sim corners/crossed.toml $(CROSSED_BENCHES) -j 2 --out build/crossed

@@ -96,6 +96,7 @@ PORTS = {
     "refn": ("macro input", "the transferring C2 takes vrefn"),
     "sel_in": ("macro input", "the bit comparators see vin rather than vout"),
     "strobe_in": ("macro input", "strobes the bit comparators for the first digit"),
+    "cmp_on": ("macro input", "lets the threshold comparator run; low in clock 0 of every conversion after the first"),
     "hi": ("macro output", "the strobed level was above vrp"),
     "lo": ("macro output", "the strobed level was below vrn"),
     "status": ("macro output", "the coarse ramp is running; still high at mid-clock means a timeout"),

@@ -833,3 +833,14 @@ at tt against the 90 uA row, leaves 157 uV, because the select switch's share do
 the comparator. Halving that share needs a wider select switch in the drawn core, which moved the
 residue departure to 0.64 to 0.79 mV when it was tried (Comparators, above). So the comparator stays
 as built, and ``crossed_comparator_noise`` stays in the pending list with these attempts.
+
+**The steered comparator at the crossed corners.** With the select switch out of the path, the 50 uA
+steered tail and the power-down (Comparators, above), ``make crossed`` reads a comparator noise of 100
+to 146 uV at the eight corners, worst at fs_hot, so every corner meets 150 uV and the pending row is
+gone. The run now also holds ``comparator_wake``. Its first transfer after power-up, with the
+comparator's reference nodes at 0 V, meets every row at every corner (coarse delay at most 9.63 ns,
+at ss_cold_low_rc), and no crossing latch is set by a wake-up, also at ff_cold, whose preset of 27.4 ns
+is the shortest. The coarse delay of a transfer after a sleep reads 10.19 ns at ss_cold_low_rc against
+our own 10 ns, 0.56 ns longer than its first transfer, while the other seven corners read 8.5 to
+9.5 ns. That case is in the pending list; no change was tried on it yet. Every other block row is met
+at every crossed corner. The record beside these notes is from that run (schematic core and blocks).

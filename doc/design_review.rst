@@ -135,3 +135,83 @@ through an ideal model of the converter. None broke a row at the time.
        switch, and loads it with ``cbsc_logic``.
      - ``comparator_noise``
 
+
+Review of the model build and of the comparator levers
+------------------------------------------------------
+
+The landed model build was read netlist by netlist and run again from a clean clone, and the levers
+proposed for the comparator were then worked through the stage by hand before any design work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 40 22
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason there is none
+     - Covered by
+   * - A whole sign-off cost 415 to 503 CPU minutes (66 to 80 minutes on 8 cores), about four hours on
+       a two-core machine. The model, agreement and supply-ripple benches started their own pools of
+       ngspice runs beside the sign-off's parallel jobs.
+     - blocks CI on two cores
+     - The command benches now run their decks one after another. Looser truncation and charge
+       tolerances were tried bench by bench and each moved a figure of its bench (staircase
+       ``strobe_after_open``, over-range stalls at ff_hot, one supply-ripple code), so every bench keeps
+       the sign-off's setting. The cost of a point, set by the logic's and drivers' device count, is
+       the cut that is left (design notes, Simulation).
+     - CPU by bench of the clean-clone run (design notes, Simulation); ``signoff_cpu_budget`` in the
+       pending list
+   * - The comparator's noise missed 150 uV at three crossed corners (165 uV at sf_hot), and the
+       locked corners had 2 % of margin at ff_hot.
+     - margin
+     - The select switch is out of the signal path: each summing node drives its own input device,
+       and a 50 uA tail is steered between the two pairs in the tail's drain. The comparator reads
+       110, 103 and 127 uV at tt, ss_cold and ff_hot, and at most 146 uV over the eight crossed
+       corners (fs_hot).
+     - ``comparator_noise``; own rows ``comparator_noise_margin`` (135 uV at the locked corners) and
+       ``comparator_noise_hot_low_supply`` (85 C and 1.62 V at each process corner); ``make crossed``
+   * - The comparator drew 62 uA all the time while it decides only between a preset and S.
+     - margin (stretch row)
+     - The comparator sleeps from the strobe to the next swap and in clock 0 of every conversion after
+       the first. The mean supply current is 54.7 uA at tt, against 67.5 uA before.
+     - ``supply_current``; own row ``supply_current_own`` (60 uA)
+   * - The model agreed with the transistors with no margin: 5 of 24 staircase codes differed by one.
+     - margin
+     - The agreement bench prints the model's unrounded code beside each transistor code; each miss
+       lies within 0.31 LSB of a code edge. Leakage over the first hold was measured and ruled out
+       (0.01 LSB at ff_hot). The sampling instant and the first transfer with a reference account for
+       up to about 2 mV at ff_hot, and the cause of the latter is not found, so the row keeps its one
+       code (design notes, Model).
+     - ``agreement`` with the unrounded codes
+   * - A comparator that is off when a pair's top plate opens puts 60 to 90 mV on the residue.
+     - blocks
+     - The comparator is on whenever a top plate opens or a crossing is decided. It sleeps only while
+       the strobe is high, which follows the load pair's top-plate opening, and in clock 0, a whole
+       clock before pair A samples. The pointer still moves to the load pair at S, so that pair's input
+       device is on and settled when its top plate opens.
+     - ``residue`` with the power-down in place, first and later transfers in both directions;
+       ``residue_later_offset``
+   * - A bias held on a capacitor starts empty after reset, so the first crossings would be missed.
+     - blocks
+     - The reference legs (ib with its 2 pF, pbias and pbleed) stay on; only the tail, second-stage
+       and third-stage currents are switched, in the mirrors' drains. The comparator stays on from
+       reset release to the first sample.
+     - ``comparator_wake`` from power-up with ib, pbias and pbleed at 0 V (``.ic``): rows
+       ``wake_first_coarse_delay``, ``wake_first_fine_delay``, ``wake_coarse_delay``,
+       ``wake_fine_delay`` and ``wake_false_crossings`` at every corner
+   * - A band limit after the preamp cannot lower the noise row, because every source ahead of the
+       pole is referred through the same pole.
+     - blocks, if relied on
+     - No band limit was added; the noise came down through the input path and the tail.
+     - ``comparator_noise``
+   * - The select switch out of the path alone would leave ff_hot near 141 uV.
+     - margin
+     - A 50 uA tail, 2 pF on ib (the tail's noise moves the pair's source and the floating summing
+       node follows it) and bleed sources at 11 uA a side, paid for by the power-down.
+     - ``comparator_noise``, ``supply_current``
+   * - At S the released input device takes charge from its floating summing node and moves vout,
+       which the load pair samples.
+     - minor
+     - The offset is the same on every transfer (4.7 to 4.8 mV with vth at 0.902 V), so vth is
+       re-centred to 0.9004 V. The residue offsets are then within 1.9 mV at every corner.
+     - ``residue`` in both directions; ``residue_later_offset``

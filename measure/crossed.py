@@ -8,6 +8,8 @@ import tomllib
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (.*)$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+# a max or min measure prints its value and then where it fell
+AT = re.compile(r"^(\S+)\s+at=\s*\S+$")
 
 
 class CrossedError(Exception):
@@ -30,6 +32,8 @@ def read_figures(path):
                 figures[name] = None
             elif NUMBER.match(text):
                 figures[name] = float(text)
+            elif AT.match(text) and NUMBER.match(AT.match(text).group(1)):
+                figures[name] = float(AT.match(text).group(1))
             else:
                 raise CrossedError(f"{path}:{number}: cannot read '{line.strip()}'")
     return figures

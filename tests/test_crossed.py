@@ -61,3 +61,21 @@ def test_a_garbled_figure_fails(tmp_path):
     assert result.returncode != 0
     assert "cannot read" in result.stderr
     assert not (tmp_path / "crossed.rst").exists()
+
+
+def test_a_measure_with_its_time_reads_its_value(tmp_path):
+    folder = copy_case(tmp_path)
+    log = folder / "spec" / "block_x" / "slow" / "run.log"
+    log.write_text(log.read_text().replace("rise_ns = 181.25", "rise_ns = 1.8125e+02 at= 2.504e-06"))
+    result = run_record(folder, tmp_path / "crossed.rst")
+    assert result.returncode == 0, result.stderr
+    assert line_of((tmp_path / "crossed.rst").read_text(), "rise_ns")[1] == "181.2"
+
+
+def test_a_garbled_value_before_its_time_fails(tmp_path):
+    folder = copy_case(tmp_path)
+    log = folder / "spec" / "block_x" / "slow" / "run.log"
+    log.write_text(log.read_text().replace("rise_ns = 181.25", "rise_ns = 18.1.25 at= 2.504e-06"))
+    result = run_record(folder, tmp_path / "crossed.rst")
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr

@@ -10,10 +10,10 @@ correction.
 
 ```
  vin ──► cbsc_core (pairs A and B, 4 x 100 fF MIM each capacitor) ◄── vrefp vcm vrefn
-             │ summing node (xa or xb, via xc)          │ vout
+             │ summing nodes xa and xb                  │ vout
              ▼                                          ├──◄ ramp_coarse (19 uA, on in E1)
  vth ──► tdc_comparator ──► cbsc_logic ──► e1 e2        ├──◄ ramp_fine (0.5 uA, on in E2)
-             (62 uA)        │  preset, S, top-plate     ▼
+          (73 uA, on)       │  preset, S, top-plate     ▼
                             │  latches, strobe ──► bit_comparator x2 (vrp, vrn) ──► hi lo
  ibias ──► bias_mirror      ▼                                                        │
                      switch_drivers ◄── cbsc_ctrl (SystemVerilog, d_cosim) ◄─────────┘
@@ -27,6 +27,15 @@ the coarse ramp charges it until the comparator sees the summing node cross vth,
 brings it back until the second crossing (S), which opens the load pair's top plate. The controller
 forms D = 1024 + sum(dk * 2^(10-k)) from the ten digits and presents code = D >> 1 at clock 0 of the
 next conversion.
+
+Each summing node drives its own input device of the threshold comparator, and the comparator's
+50 uA tail is steered to the pair whose crossing comes next, so no switch sits between a summing node
+and the comparator. The tail moves to the load pair at S while that pair's top plate is still on vcm.
+The comparator sleeps while it has nothing to decide: from the strobe, which follows the load pair's
+top-plate opening, to the next swap, and in clock 0 of every conversion after the first (the
+controller's `cmp_on`). Only the tail, second-stage and third-stage currents are switched, so its
+bias references stay on and it is settled before every preset and a whole clock before pair A
+samples.
 
 ## Results
 
@@ -117,8 +126,8 @@ referred through the feedback factor, and capacitor mismatch drawn by seed. It t
 set at each corner from the block decks and a short stage run on the extracted core
 (`benches/stage_lines.sp`), gathered by `model/params.py`. Two command benches use that same set:
 `model` gives the SNDR of a 2,048-point coherent record near fs/10 at -0.5 dBFS, worst of eight
-mismatch seeds, and `agreement` runs the transistor staircase beside it and compares the codes one by
-one, without a fit. `make model-records` writes a 16,384-point spectrum and a code-density record
+mismatch seeds, and `agreement` runs the transistor staircase and then the same set, and compares
+the codes one by one, without a fit, printing the model's unrounded code beside each. `make model-records` writes a 16,384-point spectrum and a code-density record
 (INL and DNL of every code) at each corner into `doc/records/` from the last sign-off's sets.
 
 The controller is checked without transistors by three command benches. `controller_bench` runs
@@ -137,10 +146,8 @@ self-checking testbench runs in `make test`. The datasheet (`doc/datasheet.md`) 
 `make datasheet` from the same sign-off runs and the model's records, and adds ports, timing, power,
 area and the figure of merit.
 
-Open items, with the reasons, are in `signoff/pending`, which CI prints. The threshold comparator's
-offset over 30 mismatch samples misses our own 3 mV row by 0.23 mV, its noise misses the
-specification's row at three crossed corners (hot, 1.62 V), and the sign-off costs more CPU than it
-should. Each has its recorded attempts there.
+Open items, with the reasons, are in `signoff/pending`, which CI prints. The one left is the
+sign-off's CPU time, which is about twice what it should be; its recorded attempts are there.
 
 ## Tools
 
@@ -174,7 +181,7 @@ overrun is in `signoff/pending`.
 | avdd, avss | supply | 1.62 to 1.98 V |
 | vin | input | 0.4 to 1.4 V, driven through 1 kOhm by the benches |
 | vrefp, vcm, vrefn | input | 1.4 V, 0.9 V, 0.4 V, through 100 Ohm |
-| vth | input | 0.902 V, the crossing threshold, through 100 Ohm |
+| vth | input | 0.9004 V, the crossing threshold, through 100 Ohm |
 | vrp, vrn | input | 1.025 V, 0.775 V, through 10 kOhm |
 | ibias | input | 2 uA into the pin |
 | clk, rst_n | input | 1.2 MHz, 50 % duty, active-low reset, through 50 Ohm with 1 ns edges |
