@@ -38,6 +38,9 @@
 | larger offset of the two bit comparators, every mismatch sample, well inside the 125 mV of redundancy | at most 40 | 25.087 | mV | tt sample 28 | 2.913 | 25.087 | met on the schematic |
 | shorter preset one-shot of the two pairs | at least 20 | 35.4 | ns | ff_hot | 35.4 | 51.723 | met on the schematic |
 | longer preset one-shot of the two pairs | at most 80 | 51.777 | ns | ss_cold | 36.52 | 51.777 | met on the schematic |
+| comparator input noise at the locked corners with 10 % margin on the specification's 150 uV, an estimate from .noise | at most 135 | 126.6 | uV rms | ff_hot | 103.3 | 126.6 | met on the schematic |
+| mean analog supply current over a conversion with the comparator's power-down | at most 60 | 54.7 | uA | tt | 54.7 | 54.7 | met on the schematic |
+| SNDR from the model, input near fs/10 at -0.5 dBFS, worst of the mismatch seeds, at the specification's stretch figure | at least 58 | 58.37 | dB | ff_hot | 58.37 | 59.04 | met on the schematic |
 | comparator input noise at 85 C and 1.62 V at each process corner, an estimate from .noise | at most 150 | 137.47 | uV rms | ss_cold temp=85 vdd=1.62 | 131.14 | 137.47 | met on the schematic |
 | coarse comparator delay of the first transfer after power-up with the comparator's bias nodes at 0 V | at most 10 | 8.882 | ns | ss_cold | 8.61 | 8.882 | met on the schematic |
 | fine comparator delay of the first transfer after power-up with the comparator's bias nodes at 0 V | at most 50 | 12.916 | ns | ff_hot | 12.126 | 12.916 | met on the schematic |
