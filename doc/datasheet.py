@@ -70,6 +70,15 @@ TITLES = {
     "bit_offset_mismatch": "Bit comparator offset, mismatch samples",
     "preset_width_low": "Shorter preset one-shot",
     "preset_width_high": "Longer preset one-shot",
+    "comparator_noise_margin": "Comparator input noise, own margin (estimate from .noise)",
+    "supply_current_own": "Mean analog supply current, own row",
+    "model_sndr_own": "Model SNDR near fs/10, own row at the stretch figure",
+    "comparator_noise_hot_low_supply": "Comparator input noise at 85 C and 1.62 V (estimate from .noise)",
+    "wake_first_coarse_delay": "Coarse comparator delay, first transfer from power-up",
+    "wake_first_fine_delay": "Fine comparator delay, first transfer from power-up",
+    "wake_coarse_delay": "Coarse comparator delay after a sleep",
+    "wake_fine_delay": "Fine comparator delay after a sleep",
+    "wake_false_crossings": "Crossings read at the preset end after a wake-up",
     "core_load_path": "Load switch path from vout to a bottom plate",
     "core_ratio": "C2/C1 of the worse pair, nominal",
 }
@@ -211,7 +220,8 @@ def read_config(path):
 # Sign-off results
 
 def parse_where(where, corners, at):
-    match = re.fullmatch(r"(\S+)(?: sample (\d+))?", where)
+    # a row with an 'at' key names its conditions after the corner (tt temp=85 vdd=1.62)
+    match = re.fullmatch(r"(\S+)(?: [a-z_]+=\S+)*(?: sample (\d+))?", where)
     need(match is not None and match.group(1) in corners, f"{at}: '{where}' is not a corner of the configuration")
     return match.group(1), int(match.group(2)) if match.group(2) else 0
 

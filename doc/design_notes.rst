@@ -261,6 +261,38 @@ above name: the device count of the logic and drivers, which sets the cost of ev
 separate switching events after each clock edge and from the fine crossing to the strobe. No change
 to the switch drivers has been tried yet.
 
+**CPU by bench of the clean-clone run with the steered comparator.** The clean-clone ``.ci/run`` of
+a79cb6c (empty HOME, 8 cores, under ``/usr/bin/time -v``) took 27,260 s of user and 167 s of system
+time, 457 CPU minutes, in 72 minutes of wall time, and signed off both configurations. The CPU of
+each bench below is the sum over its processes, sampled every 3 s from ``/proc`` during that run, so
+processes shorter than that and the controller flow's tools outside the clone are missed (450 of the
+457 minutes are accounted for). The before column is the estimate above, made on the former
+comparator from single runs at tt.
+
+======================  ====  ==============  ==================
+Bench                   Runs  Before (est.)   Clean-clone run
+======================  ====  ==============  ==================
+staircase               6     111 min         141 min
+agreement               3     56 min          90 min
+supply_ripple           3     83 min          83 min
+residue                 3     40 min          38 min
+overrange               3     32 min          33 min
+model                   3     not estimated   17 min
+fault_circuit_model     3     not estimated   18 min
+block_tdc_offset        31    not estimated   7.5 min
+supply_current          1     16 min (3 runs) 6.2 min
+controller_flow         1     not estimated   5.6 min
+block_bit_comparator    31    not estimated   5.3 min
+comparator_wake         3     new             2.4 min
+every other bench                             under 3 min
+======================  ====  ==============  ==================
+
+The staircase and the agreement bench, which runs the same staircase again, take half of the whole.
+The agreement bench now runs its staircase and then its block runs, one ngspice at a time, so its
+three runs took about 35 minutes each of wall time and set the run's length with the supply-ripple
+bench. The comparator's power-down added 1.5 to 7.5 % of time points to a conversion (Comparators),
+so the sign-off costs about what it did before.
+
 Stage
 -----
 

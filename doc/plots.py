@@ -41,7 +41,7 @@ def transfer_plot(run, path):
     inside = [k for k, t in enumerate(waves["time"]) if start <= t <= stop]
     time = [1e9 * (waves["time"][k] - start) for k in inside]
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 4.2), sharex=True)
-    upper.plot(time, [waves["v(xadc.xstage.xc)"][k] for k in inside], label="summing node")
+    upper.plot(time, [waves["v(xadc.xstage.xa)"][k] for k in inside], label="summing node of pair A")
     upper.plot(time, [waves["v(vth)"][k] for k in inside], label="vth", linestyle="--")
     upper.set_ylabel("V")
     upper.set_title("Transfer 1 at 0.4698 V, tt (extracted core)")

@@ -231,3 +231,13 @@ def test_model_parameters_name_their_rows(tmp_path):
     sheet = (folder / "out" / "datasheet.md").read_text()
     assert "| Residue offset at vcm of later transfers: -1.495 mV to 0.275 mV |" in sheet
     assert "| Coarse ramp ceiling on the stage's load: not measured |" in sheet
+
+
+def test_where_with_conditions_and_samples():
+    corners = ["tt", "ss_cold"]
+    assert datasheet.parse_where("tt temp=85 vdd=1.62", corners, "here") == ("tt", 0)
+    assert datasheet.parse_where("ss_cold", corners, "here") == ("ss_cold", 0)
+    assert datasheet.parse_where("tt sample 3", corners, "here") == ("tt", 3)
+    for garbled in ("tt temp 85", "ff_hot temp=85", "tt sample x"):
+        with pytest.raises(datasheet.SheetError):
+            datasheet.parse_where(garbled, corners, "here")

@@ -25,7 +25,7 @@ through. Every analog level comes from the bench, and nothing is trimmed.
 | vrefp | input | upper reference, taken by a +1 digit | 1.4 V | 100 Ohm |
 | vrefn | input | lower reference, taken by a -1 digit | 0.4 V | 100 Ohm |
 | vcm | input | common mode, the top plates' level while sampling | 0.9 V | 100 Ohm |
-| vth | input | crossing threshold of the threshold-detection comparator | 0.902 V | 100 Ohm |
+| vth | input | crossing threshold of the threshold-detection comparator | 0.9004 V | 100 Ohm |
 | vrp | input | upper threshold of the bit comparators | 1.025 V | 10 kOhm |
 | vrn | input | lower threshold of the bit comparators | 0.775 V | 10 kOhm |
 | ibias | input | bias current into the pin, mirrored to the ramps and the comparator | 2 uA | current source |
@@ -46,6 +46,7 @@ netlist that instantiates the macro and the controller apart wires them.
 | refn | input | the transferring C2 takes vrefn |
 | sel_in | input | the bit comparators see vin rather than vout |
 | strobe_in | input | strobes the bit comparators for the first digit |
+| cmp_on | input | lets the threshold comparator run; low in clock 0 of every conversion after the first |
 | hi | output | the strobed level was above vrp |
 | lo | output | the strobed level was below vrn |
 | status | output | the coarse ramp is running; still high at mid-clock means a timeout |
@@ -75,56 +76,67 @@ Every figure below comes from the sign-off runs whose tables this datasheet was 
 row names its bench. A value is the figure at that corner, or the worst of the mismatch samples where a
 row runs samples. The netlist column repeats what the sign-off run records. A run marked schematic
 simulated at least one block from its schematic, and the converter benches hold the extracted core
-(capacitance only) with every other block as its schematic. The status is the sign-off run's own
+(capacitance only) with every other block as its schematic. The controller's rows simulate no
+transistors: its bench and reset test are RTL simulations in Icarus, and its flow times the routed
+gate netlist, so their netlist column says that instead. The status is the sign-off run's own
 verdict on the row, and the open rows are listed with their reasons in `signoff/pending`.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Unit | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| Staircase at typical, worst of 8 codes after gain and offset | at most 1.5 | 0.821 (worst of 3 samples) |  |  | LSB | `staircase` | schematic | met on the schematic |
-| Staircase at every corner | at most 3 | 0 | 0.726 | 0.607 | LSB | `staircase` | schematic | met on the schematic |
-| Residue departure from its line over a 1.0 V span | at most 0.5 | 0.4276 | 0.3273 | 0.446 | mV | `residue` | schematic | met on the schematic |
-| Comparator input noise to 100 MHz (estimate from .noise) | at most 150 | 135.8 | 137.9 | 146.5 | uV rms | `comparator_noise` | schematic | met on the schematic |
-| Code change with 20 mVpp, 1 MHz on avdd | at most 1 | 0.6124 | 0.5 | 0.3536 | LSB rms | `supply_ripple` | schematic | met on the schematic |
-| Mean analog supply current | at most 90 | 67.47 |  |  | uA | `supply_current` | schematic | met on the schematic |
-| Mean analog supply current, stretch | at most 60 | 67.47 |  |  | uA | `supply_current` | schematic | missed on the schematic (stretch) |
-| Model SNDR near fs/10 | at least 52 | 58.46 | 58.5 | 57.74 | dB | `model` | schematic | met on the schematic |
-| Model SNDR near fs/10, stretch | at least 58 | 58.46 | 58.5 | 57.74 | dB | `model` | schematic | missed on the schematic (stretch) |
-| Model against transistors on the staircase | at most 1 | 1 | 1 | 1 | LSB | `agreement` | schematic | met on the schematic |
-| Controller bench failures | at most 0 | 0 |  |  |  | `controller_bench` | extracted | met |
-| Controller outputs unknown after reset | at most 0 | 0 |  |  |  | `controller_reset` | extracted | met |
-| Controller routing violations | at most 0 | 0 |  |  |  | `controller_flow` | extracted | met |
-| Controller setup slack | at least 0 | 90.43 |  |  | ns | `controller_flow` | extracted | met |
-| Controller hold slack | at least 0 | 0.1207 |  |  | ns | `controller_flow` | extracted | met |
-| Later conversions at a different input | at most 3 | 0 | 0.726 | 0.607 | LSB | `staircase` | schematic | met on the schematic |
-| Margin from S to the next edge | at least 100 | 349.7 | 177.8 | 400.9 | ns | `staircase` | schematic | met on the schematic |
-| Preset start after the C2 reference switch closes | at least 0 | 0.7873 | 1.24 | 0.5927 | ns | `staircase` | schematic | met on the schematic |
-| Strobe after the load pair's top plate opens | at least 0 | 0.2581 | 0.3842 | 0.1989 | ns | `staircase` | schematic | met on the schematic |
-| Lowest summing node during a preset | at least 0.1 | 0.409 | 0.387 | 0.4227 | V | `staircase` | schematic | met on the schematic |
-| Comparator delay at the coarse crossing, in the converter | at most 10 | 8.172 | 7.58 | 8.332 | ns | `staircase` | schematic | met on the schematic |
-| Comparator delay at the fine crossing, in the converter | at most 50 | 12 | 11.8 | 12.65 | ns | `staircase` | schematic | met on the schematic |
-| Residue offset at vcm of later transfers | at least -5, at most 5 | -0.231 | 0.275 | -1.495 | mV | `residue` | schematic | met on the schematic |
+| Staircase at typical, worst of 8 codes after gain and offset | at most 1.5 | 0 (worst of 3 samples) |  |  | LSB | `staircase` | schematic | met on the schematic |
+| Staircase at every corner | at most 3 | 0.464 | 0 | 0 | LSB | `staircase` | schematic | met on the schematic |
+| Residue departure from its line over a 1.0 V span | at most 0.5 | 0.1639 | 0.1935 | 0.2901 | mV | `residue` | schematic | met on the schematic |
+| Comparator input noise to 100 MHz (estimate from .noise) | at most 150 | 109.7 | 103.3 | 126.6 | uV rms | `comparator_noise` | schematic | met on the schematic |
+| Code change with 20 mVpp, 1 MHz on avdd | at most 1 | 0 | 0 | 0.6124 | LSB rms | `supply_ripple` | schematic | met on the schematic |
+| Mean analog supply current | at most 90 | 54.72 |  |  | uA | `supply_current` | schematic | met on the schematic |
+| Mean analog supply current, stretch | at most 60 | 54.72 |  |  | uA | `supply_current` | schematic | met on the schematic (stretch) |
+| Model SNDR near fs/10 | at least 52 | 58.88 | 59.04 | 58.37 | dB | `model` | schematic | met on the schematic |
+| Model SNDR near fs/10, stretch | at least 58 | 58.88 | 59.04 | 58.37 | dB | `model` | schematic | met on the schematic (stretch) |
+| Model against transistors on the staircase | at most 1 | 1 | 0 | 1 | LSB | `agreement` | schematic | met on the schematic |
+| Controller bench failures | at most 0 | 0 |  |  |  | `controller_bench` | RTL simulation | met |
+| Controller outputs unknown after reset | at most 0 | 0 |  |  |  | `controller_reset` | RTL simulation | met |
+| Controller routing violations | at most 0 | 0 |  |  |  | `controller_flow` | routed gate netlist | met |
+| Controller setup slack | at least 0 | 88.93 |  |  | ns | `controller_flow` | routed gate netlist | met |
+| Controller hold slack | at least 0 | 0.1117 |  |  | ns | `controller_flow` | routed gate netlist | met |
+| Later conversions at a different input | at most 3 | 0.464 | 0 | 0 | LSB | `staircase` | schematic | met on the schematic |
+| Margin from S to the next edge | at least 100 | 416.5 | 424.7 | 437.9 | ns | `staircase` | schematic | met on the schematic |
+| Preset start after the C2 reference switch closes | at least 0 | 0.788 | 1.239 | 0.5942 | ns | `staircase` | schematic | met on the schematic |
+| Strobe after the load pair's top plate opens | at least 0 | 0.2757 | 0.409 | 0.2125 | ns | `staircase` | schematic | met on the schematic |
+| Lowest summing node during a preset | at least 0.1 | 0.4109 | 0.3956 | 0.4273 | V | `staircase` | schematic | met on the schematic |
+| Comparator delay at the coarse crossing, in the converter | at most 10 | 9.559 | 9.565 | 9.132 | ns | `staircase` | schematic | met on the schematic |
+| Comparator delay at the fine crossing, in the converter | at most 50 | 12.38 | 12.22 | 12.98 | ns | `staircase` | schematic | met on the schematic |
+| Residue offset at vcm of later transfers | at least -5, at most 5 | 0.349 | 1.895 | -1.552 | mV | `residue` | schematic | met on the schematic |
 | Over-range codes monotonic (1 when true) | at least 1 | 1 | 1 | 1 |  | `overrange` | schematic | met on the schematic |
 | Code at 0.390 V | at most 0 | 0 | 0 | 0 |  | `overrange` | schematic | met on the schematic |
 | Code at 1.410 V | at least 1023 | 1023 | 1023 | 1023 |  | `overrange` | schematic | met on the schematic |
 | Over-range transfers that stalled | at most 0 | 0 | 0 | 0 |  | `overrange` | schematic | met on the schematic |
-| C2/C1 of the worse pair, mismatch samples | at most 0.4 | 0.2407 (worst of 30 samples) |  |  | % | `core_ratio` | extracted | met |
+| C2/C1 of the worse pair, mismatch samples | at most 0.4 | 0.1224 (worst of 30 samples) |  |  | % | `core_ratio` | extracted | met |
 | Coarse ramp ceiling on the stage's load | at least 1.45 | 1.8 | 1.62 | 1.968 | V | `block_ramps` | schematic | met on the schematic |
-| Coarse ramp turn-on after e1 | at most 10 | 1.907 | 2.294 | 1.174 | ns | `block_ramps` | schematic | met on the schematic |
-| Coarse ramp from e1 to 1.45 V | at most 150 | 110.9 | 129.3 | 93.59 | ns | `block_ramps` | schematic | met on the schematic |
-| Fine ramp current spread over 0.4 to 1.4 V | at most 3 | 1.682 | 2.652 | 1.265 | % | `block_ramps` | schematic | met on the schematic |
-| Comparator delay at the coarse slope, block bench | at most 10 | 7.778 | 7.828 | 7.945 | ns | `block_tdc_delay` | schematic | met on the schematic |
-| Comparator delay at the fine slope, block bench | at most 50 | 11.63 | 11.3 | 12.47 | ns | `block_tdc_delay` | schematic | met on the schematic |
-| Threshold comparator offset, mismatch samples | at most 3 | 3.225 (worst of 30 samples) |  |  | mV | `block_tdc_offset` | schematic | missed on the schematic |
+| Coarse ramp turn-on after e1 | at most 10 | 1.934 | 2.309 | 1.171 | ns | `block_ramps` | schematic | met on the schematic |
+| Coarse ramp from e1 to 1.45 V | at most 150 | 111.3 | 129.6 | 93.68 | ns | `block_ramps` | schematic | met on the schematic |
+| Fine ramp current spread over 0.4 to 1.4 V | at most 3 | 1.675 | 2.635 | 1.258 | % | `block_ramps` | schematic | met on the schematic |
+| Comparator delay at the coarse slope, block bench | at most 10 | 8.675 | 8.86 | 8.37 | ns | `block_tdc_delay` | schematic | met on the schematic |
+| Comparator delay at the fine slope, block bench | at most 50 | 12.01 | 11.7 | 12.78 | ns | `block_tdc_delay` | schematic | met on the schematic |
+| Threshold comparator offset, mismatch samples | at most 3 | 2.525 (worst of 30 samples) |  |  | mV | `block_tdc_offset` | schematic | met on the schematic |
 | Bit comparator offset, mismatch samples | at most 40 | 25.09 (worst of 30 samples) |  |  | mV | `block_bit_comparator` | schematic | met on the schematic |
-| Shorter preset one-shot | at least 20 | 39.63 | 51.72 | 35.4 | ns | `block_preset` | schematic | met on the schematic |
+| Shorter preset one-shot | at least 20 | 39.41 | 51.72 | 36.49 | ns | `block_preset` | schematic | met on the schematic |
 | Longer preset one-shot | at most 80 | 39.64 | 51.78 | 36.52 | ns | `block_preset` | schematic | met on the schematic |
+| Comparator input noise, own margin (estimate from .noise) | at most 135 | 109.7 | 103.3 | 126.6 | uV rms | `comparator_noise` | schematic | met on the schematic |
+| Mean analog supply current, own row | at most 60 | 54.72 |  |  | uA | `supply_current` | schematic | met on the schematic |
+| Model SNDR near fs/10, own row at the stretch figure | at least 58 | 58.88 | 59.04 | 58.37 | dB | `model` | schematic | met on the schematic |
+| Comparator input noise at 85 C and 1.62 V (estimate from .noise) | at most 150 | 133.6 | 137.5 | 131.1 | uV rms | `comparator_noise` | schematic | met on the schematic |
+| Coarse comparator delay, first transfer from power-up | at most 10 | 8.735 | 8.882 | 8.61 | ns | `comparator_wake` | schematic | met on the schematic |
+| Fine comparator delay, first transfer from power-up | at most 50 | 12.28 | 12.13 | 12.92 | ns | `comparator_wake` | schematic | met on the schematic |
+| Coarse comparator delay after a sleep | at most 10 | 9.395 | 9.324 | 8.926 | ns | `comparator_wake` | schematic | met on the schematic |
+| Fine comparator delay after a sleep | at most 50 | 12.26 | 12 | 12.9 | ns | `comparator_wake` | schematic | met on the schematic |
+| Crossings read at the preset end after a wake-up | at most 0 | 0 | 0 | 0 |  | `comparator_wake` | schematic | met on the schematic |
 
 The drawn core is also checked alone on its extraction, with its own limits:
 
 | Figure | Limit | tt | ss_cold | ff_hot | Unit | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
 | Load switch path from vout to a bottom plate | at most 1500 | 627.4 | 1486 | 436.2 | ohm | `core_ron` (cbsc_core) | extracted | met |
-| C2/C1 of the worse pair, nominal | at most 0.3 | 0.1353 | 0.1189 | 0.1548 | % | `core_ratio` (cbsc_core) | extracted | met |
+| C2/C1 of the worse pair, nominal | at most 0.3 | 0.04 | 0.0352 | 0.046 | % | `core_ratio` (cbsc_core) | extracted | met |
 
 ## Linearity and spectrum from the model
 
@@ -134,9 +146,9 @@ a long coherent record. Every corner has both records.
 
 | Corner | INL (LSB) | DNL (LSB) | SNDR (dB) | SNR (dB) | SFDR (dB) | ENOB (bits) | Input |
 |---|---|---|---|---|---|---|---|
-| tt | +0.43 / -0.27 | +0.11 / -0.23 | 58.5 | 58.8 | 70.4 | 9.43 | 9.991 kHz at -0.5 dBFS, 16384 points |
-| ss_cold | +0.38 / -0.26 | +0.13 / -0.20 | 58.5 | 58.8 | 71.1 | 9.42 | 9.991 kHz at -0.5 dBFS, 16384 points |
-| ff_hot | +0.61 / -0.44 | +0.13 / -0.37 | 57.7 | 58.4 | 66.2 | 9.29 | 9.991 kHz at -0.5 dBFS, 16384 points |
+| tt | +0.52 / -0.38 | +0.10 / -0.40 | 58.8 | 59.6 | 67.5 | 9.48 | 9.991 kHz at -0.5 dBFS, 16384 points |
+| ss_cold | +0.52 / -0.36 | +0.12 / -0.44 | 59.0 | 59.8 | 67.4 | 9.50 | 9.991 kHz at -0.5 dBFS, 16384 points |
+| ff_hot | +0.54 / -0.43 | +0.12 / -0.42 | 58.3 | 59.1 | 67.0 | 9.39 | 9.991 kHz at -0.5 dBFS, 16384 points |
 
 ![INL and DNL from the model](datasheet_linearity.png)
 
@@ -144,26 +156,26 @@ a long coherent record. Every corner has both records.
 
 ## Power and figure of merit
 
-Power is the mean avdd current of the `supply_current` bench times the supply, 121.4 uW. The
+Power is the mean avdd current of the `supply_current` bench times the supply, 98.49 uW. The
 clock input, the bias current into ibias and the controller's own supply are not included. We
 use the figure of merit of the thesis *A Comparator-Based Switched-Capacitor Pipelined
 Analog-to-Digital Converter* (section 6.3.1), P / (2 f_in 2^ENOB), with f_in at half the sampling rate.
-For this converter it is 1.76 pJ/step; at the prototype's 0.8 pJ/step our ENOB would allow 55.1 uW. The prototype column is the thesis' summary of its measured
+For this converter it is 1.38 pJ/step; at the prototype's 0.8 pJ/step our ENOB would allow 57.2 uW. The prototype column is the thesis' summary of its measured
 converter (section 6.3.4, table 6.1).
 
 | Figure | This converter | Thesis prototype |
 |---|---|---|
 | Sampling rate | 100 kS/s | 7.9 MS/s |
-| Power | 121.4 uW (avdd, 67.47 uA at 1.8 V, tt) | 2.5 mW |
-| SNDR | 58.5 dB (model, tt) | 52 dB |
-| ENOB | 9.43 bits (model, tt) | 8.6 bits |
-| Figure of merit | 1.76 pJ/step | 0.8 pJ/step |
-| INL | +0.43 / -0.27 LSB (model, tt) | +1.59 / -1.13 LSB |
-| DNL | +0.11 / -0.23 LSB (model, tt) | +0.33 / -0.28 LSB |
+| Power | 98.49 uW (avdd, 54.72 uA at 1.8 V, tt) | 2.5 mW |
+| SNDR | 58.8 dB (model, tt) | 52 dB |
+| ENOB | 9.48 bits (model, tt) | 8.6 bits |
+| Figure of merit | 1.38 pJ/step | 0.8 pJ/step |
+| INL | +0.52 / -0.38 LSB (model, tt) | +1.59 / -1.13 LSB |
+| DNL | +0.10 / -0.40 LSB (model, tt) | +0.33 / -0.28 LSB |
 
 ## Area
 
-The drawn `cbsc_core` measures 11,039 um2 (signoff's figure from the extracted layout). The other blocks are not drawn yet (`switch_drivers`, `cbsc_logic`, `tdc_comparator`, `bit_comparator`, `ramp_coarse`, `ramp_fine`, `bias_mirror`), so the converter's area is not known.
+The drawn `cbsc_core` measures 10,928 um2 (signoff's figure from the extracted layout). The other blocks are not drawn yet (`switch_drivers`, `cbsc_logic`, `tdc_comparator`, `bit_comparator`, `ramp_coarse`, `ramp_fine`, `bias_mirror`), so the converter's area is not known.
 
 ## Behavioural model for SoC simulation
 
@@ -180,12 +192,12 @@ OFFSET_V). `make behavioural` runs its self-checking testbench.
 | Parameter | Default | Meaning | Result row, least to greatest |
 |---|---|---|---|
 | GAIN | 2.0 | stage gain, 1 + C2/C1 |  |
-| OFFSET_V | 0.0 | residue offset at vcm, added to every transfer | Residue offset at vcm of later transfers: -1.495 mV to 0.275 mV |
+| OFFSET_V | 0.0 | residue offset at vcm, added to every transfer | Residue offset at vcm of later transfers: -1.552 mV to 1.895 mV |
 | OVERSHOOT_V | 0.004 | fine overshoot at vout (fine slope times the comparator's fine delay) |  |
-| HI_OFFSET_V | 0.0 | offset of the upper bit comparator (the row gives the larger of the two in size) | Bit comparator offset, mismatch samples: 2.913 mV to 25.09 mV |
-| LO_OFFSET_V | 0.0 | offset of the lower bit comparator (the row gives the larger of the two in size) | Bit comparator offset, mismatch samples: 2.913 mV to 25.09 mV |
+| HI_OFFSET_V | 0.0 | offset of the upper bit comparator (the row gives the larger of the two in size) | Bit comparator offset, mismatch samples: 1.087 mV to 25.09 mV |
+| LO_OFFSET_V | 0.0 | offset of the lower bit comparator (the row gives the larger of the two in size) | Bit comparator offset, mismatch samples: 1.087 mV to 25.09 mV |
 | COARSE_CEILING_V | 1.45 | highest vout the coarse ramp reaches | Coarse ramp ceiling on the stage's load: 1.62 V to 1.968 V |
 | COARSE_V_PER_NS | 0.010 | coarse ramp slope |  |
-| PRESET_NS | 40.0 | preset one-shot width | Shorter preset one-shot: 35.4 ns to 51.72 ns |
-| EDGE_TO_S_NS | 480.0 | time from the transfer's clock edge to S, the clock period less the margin to the next edge | Margin from S to the next edge: 177.8 ns to 400.9 ns |
+| PRESET_NS | 40.0 | preset one-shot width | Shorter preset one-shot: 36.49 ns to 51.72 ns |
+| EDGE_TO_S_NS | 480.0 | time from the transfer's clock edge to S, the clock period less the margin to the next edge | Margin from S to the next edge: 416.5 ns to 437.9 ns |
 | STROBE_NS | 1.0 | bit-comparator strobe after S |  |
