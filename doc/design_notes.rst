@@ -234,7 +234,8 @@ parallel jobs, so the load reached 15 on 8 cores. It now runs them one after ano
 and 28.6 minutes at tt with a load of about 9, within the bench's hour.
 
 **CPU by bench.** The table estimates a whole sign-off's CPU from single runs at tt times the
-number of runs a sign-off makes (three corners, plus three mismatch samples for the staircase). The
+number of runs a sign-off makes (three corners, plus three mismatch samples for the staircase,
+and tt alone for the supply current, whose rows are set at tt). The
 runs were made beside up to nine other processes on 8 cores, so their CPU seconds carry 20 to 30 % of
 noise. Benches not run here are marked.
 
@@ -244,16 +245,16 @@ Bench                   Runs  CPU a run, tt (user and system)             Sign-o
 staircase               6     1,112 s (``staircase``)                     111 min
 supply_ripple           3     1,653 s (``supply_ripple``, one at a time)  83 min
 overrange               3     643 s (``overrange``)                       32 min
-supply_current          3     324 s (``supply_current``)                  16 min
+supply_current          1     324 s (``supply_current``, tt alone)        5 min
 residue                 3     not run; 13.4 min (note above)              40 min
 agreement               3     not run; taken as one staircase run         56 min
-sum of these                                                              338 min
+sum of these                                                              327 min
 ======================  ====  ==========================================  ==========
 
 No bench's setting changed, so the table stands before and after this round. Under the looser
 settings tried, the same runs took 527 s (staircase, trtol 1 with ``chgtol=1e-13``), 361 s
 (over-range) and 1,163 s (supply ripple, ``chgtol=5e-14``), which would have brought these benches
-to about 240 CPU minutes. The clean-clone run's 415 to 503 CPU minutes hold, besides them, the
+to about 230 CPU minutes. The clean-clone run's 415 to 503 CPU minutes hold, besides them, the
 model's stage runs, the block benches, the core-ratio samples and the planted faults.
 
 This is still far over the 200 CPU minutes we aim at. The cut that is left is the one the notes
@@ -280,7 +281,7 @@ overrange               3     32 min          33 min
 model                   3     not estimated   17 min
 fault_circuit_model     3     not estimated   18 min
 block_tdc_offset        31    not estimated   7.5 min
-supply_current          1     16 min (3 runs) 6.2 min
+supply_current          1     5 min           6.2 min
 controller_flow         1     not estimated   5.6 min
 block_bit_comparator    31    not estimated   5.3 min
 comparator_wake         3     new             2.4 min
