@@ -2,10 +2,13 @@
 
 Both take one measurement set from the same block runs and stage run (model.params), so the model that
 gives the SNDR is the model that is compared with the transistors. Mismatch seeds go on top of that set.
+In a sign-off run the agreement bench takes the staircase bench's codes and the model bench's set at its
+corner, and simulates them itself where those runs are missing or used other netlists.
 """
 
 import os
 import sys
+import time
 
 from measure.codes import pair_codes
 from measure.records import RecordError, read_codes, read_samples
@@ -13,6 +16,11 @@ from model import params
 from model.cbsc_model import Parameters, sndr_over_seeds, staircase_codes, unrounded_codes
 
 CONTROLLER = "cbsc_ctrl.vvp"
+
+# A staircase run takes about 25 minutes with the machine full, the model bench's block runs about 5.
+STAIRCASE_POLLS = 160
+MODEL_POLLS = 60
+WAIT_PAUSE_S = 15
 
 
 def transistor_staircase(folder, header, netlist):
@@ -62,10 +70,102 @@ def sndr(folder, header, netlist):
     print(f"enob = {result['enob']:.3f}")
 
 
+def subcircuits(path):
+    """The subcircuits of a netlist by name, without comments, blank lines or their order."""
+    blocks, name, lines = {}, None, []
+    with open(path) as handle:
+        for line in handle:
+            line = line.strip()
+            if not line or line.startswith("*"):
+                continue
+            words = line.lower().split()
+            if words[0] == ".subckt":
+                name, lines = words[1], [line]
+            elif words[0] == ".ends":
+                if name is None:
+                    raise RecordError(f"{path}: .ends without .subckt")
+                blocks[name] = lines + [line]
+                name = None
+            elif name is not None:
+                lines.append(line)
+            else:
+                blocks.setdefault("", []).append(line)
+    if name is not None:
+        raise RecordError(f"{path}: subcircuit {name} has no .ends")
+    return blocks
+
+
+def header_lines(path):
+    with open(path) as handle:
+        return [line.strip() for line in handle if line.strip() and not line.startswith("*")]
+
+
+def sibling_run(folder, bench, header, netlist):
+    """Another bench's run at this corner in the same sign-off run, if it used these netlists and models.
+
+    signoff empties its run folder before every run, so a sibling folder is from this run."""
+    corner = os.path.basename(os.path.normpath(folder))
+    other = os.path.join(os.path.dirname(os.path.dirname(os.path.normpath(folder))), bench, corner)
+    cells = os.path.join(other, "cells.spice")
+    if not os.path.exists(cells) or subcircuits(cells) != subcircuits(netlist):
+        return None
+    ours = header_lines(header)
+    if os.path.exists(os.path.join(other, "header.spice")):
+        theirs = header_lines(os.path.join(other, "header.spice"))
+    elif os.path.exists(os.path.join(other, "run.sp")):
+        theirs = header_lines(os.path.join(other, "run.sp"))[: len(ours)]
+    else:
+        return None
+    return other if theirs == ours else None
+
+
+def finished_staircase(other):
+    """Inputs and codes of the staircase bench's run, once its measurement has printed its figures."""
+    post = os.path.join(other, "post.log")
+    if not os.path.exists(post):
+        return None
+    with open(post) as handle:
+        if not any(line.startswith("max_error_lsb =") for line in handle):
+            return None
+    inputs = read_samples(os.path.join(other, "run.log"))
+    return inputs, pair_codes(inputs, read_codes(os.path.join(other, "codes.log")))
+
+
+def finished_measurements(other):
+    path = os.path.join(other, "measurements.json")
+    return params.read(path) if os.path.exists(path) else None
+
+
+def wait_for(read, other, polls, pause=WAIT_PAUSE_S):
+    """What read finds in another bench's run, polled a bounded number of times; None if it never comes."""
+    for poll in range(polls):
+        found = read(other)
+        if found is not None:
+            return found
+        if poll < polls - 1:
+            time.sleep(pause)
+    return None
+
+
 def agreement(folder, header, netlist):
-    # the transistor staircase, then the block runs, one ngspice at a time
-    inputs, transistor = transistor_staircase(os.path.join(folder, "staircase"), header, netlist)
-    parameters = model_parameters(measurement_set(folder, header, netlist))
+    # The staircase and model benches of the same sign-off run simulate the same decks on the same
+    # netlists, so their codes and measurement set are taken where they match, and run here otherwise.
+    staircase = sibling_run(folder, "staircase", header, netlist)
+    found = wait_for(finished_staircase, staircase, STAIRCASE_POLLS) if staircase else None
+    if found:
+        print(f"transistor codes from the staircase bench's run in {staircase}")
+        inputs, transistor = found
+    else:
+        inputs, transistor = transistor_staircase(os.path.join(folder, "staircase"), header, netlist)
+
+    model = sibling_run(folder, "model", header, netlist)
+    measurements = wait_for(finished_measurements, model, MODEL_POLLS) if model else None
+    if measurements:
+        print(f"measurement set from the model bench's run in {model}")
+        params.write(measurements, os.path.join(folder, "measurements.json"))
+    else:
+        measurements = measurement_set(folder, header, netlist)
+    parameters = model_parameters(measurements)
 
     model = staircase_codes(parameters, inputs)
     unrounded = unrounded_codes(parameters, inputs)

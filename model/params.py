@@ -214,6 +214,17 @@ def corner_from_environment():
 
 
 def write(measurements, path):
-    with open(path, "w") as handle:
+    # written whole under another name first, because the agreement bench may read it meanwhile
+    partial = path + ".partial"
+    with open(partial, "w") as handle:
         json.dump(measurements, handle, indent=2, sort_keys=True)
         handle.write("\n")
+    os.replace(partial, path)
+
+
+def read(path):
+    try:
+        with open(path) as handle:
+            return json.load(handle)
+    except (OSError, ValueError) as problem:
+        raise RecordError(f"cannot read the measurement set {path}: {problem}") from None

@@ -615,3 +615,135 @@ def test_code_density_of_a_reference_step_error(error):
     assert np.abs(np.delete(dnl, range(639 - 1, 643 - 1))).max() < 0.02
     assert inl.max() - inl.min() == pytest.approx(abs(error) / 2 / LSB, abs=0.02)
     assert density["histogram"].sum() == density["samples"]
+
+
+# agreement bench: the staircase and model benches' runs of the same sign-off run
+
+from model import bench  # noqa: E402
+
+NETLIST = """* The cells of bench {bench}
+.subckt inverter a y avdd avss
+xn y a avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xp y a avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+.ends inverter
+.subckt buffer a y avdd avss
+x1 a m avdd avss inverter
+x2 m y avdd avss inverter
+.ends buffer
+"""
+HEADER = "* {corner}\n.lib models {corner}\n.temp 27\n.param vdd=1.8\n"
+
+
+def sign_off_run(tmp_path, corner="tt", staircase=True, model=True, staircase_netlist=None, finished=True):
+    """A run folder with the agreement bench's corner folder and, as asked, its siblings."""
+    spec = tmp_path / "spec"
+    ours = spec / "agreement" / corner
+    ours.mkdir(parents=True)
+    (ours / "cells.spice").write_text(NETLIST.format(bench="agreement"))
+    (ours / "header.spice").write_text(HEADER.format(corner=corner))
+    if staircase:
+        other = spec / "staircase" / corner
+        other.mkdir(parents=True)
+        # signoff writes the cells in the deck's order and inlines the header into the deck
+        blocks = NETLIST.format(bench="staircase").split(".ends inverter\n")
+        text = staircase_netlist or (blocks[0].split("\n", 1)[0] + "\n" + blocks[1]
+                                     + blocks[0].split("\n", 1)[1] + ".ends inverter\n")
+        (other / "cells.spice").write_text(text)
+        (other / "run.sp").write_text("* run at tt\n" + HEADER.format(corner=corner).split("\n", 1)[1]
+                                      + ".include cells.spice\n.tran 10n 1u\n")
+        (other / "run.log").write_text(open(os.path.join(CASES, "staircase_run.log")).read())
+        (other / "codes.log").write_text(open(os.path.join(CASES, "staircase_codes.log")).read())
+        (other / "post.log").write_text("code_1 = 66\nmax_error_lsb = 0.5\n" if finished else "code_1 = 66\n")
+    if model:
+        other = spec / "model" / corner
+        other.mkdir(parents=True)
+        (other / "cells.spice").write_text(NETLIST.format(bench="model"))
+        (other / "header.spice").write_text(HEADER.format(corner=corner))
+        params.write(measurements(), str(other / "measurements.json"))
+    return str(ours), str(ours / "header.spice"), str(ours / "cells.spice")
+
+
+def refuse(*arguments):
+    raise AssertionError("the agreement bench simulated what its sibling runs hold")
+
+
+STAIRCASE_CODES = [66, 962, 194, 836, 323, 706, 440, 578]
+
+
+def test_sibling_runs_of_the_same_netlists_in_another_order_are_found(tmp_path):
+    folder, header, netlist = sign_off_run(tmp_path)
+    assert bench.sibling_run(folder, "staircase", header, netlist).endswith(os.path.join("staircase", "tt"))
+    assert bench.sibling_run(folder, "model", header, netlist).endswith(os.path.join("model", "tt"))
+    assert bench.finished_staircase(bench.sibling_run(folder, "staircase", header, netlist))[1] == STAIRCASE_CODES
+
+
+@pytest.mark.parametrize("change", ["w=0.42 l=0.15", "sky130_fd_pr__pfet_01v8 w=0.84"])
+def test_a_sibling_run_of_another_netlist_is_not_used(tmp_path, change):
+    other = NETLIST.format(bench="staircase").replace(change, change.replace("0.", "0.5", 1))
+    folder, header, netlist = sign_off_run(tmp_path, staircase_netlist=other)
+    assert bench.sibling_run(folder, "staircase", header, netlist) is None
+
+
+def test_a_sibling_run_of_another_corner_is_not_used(tmp_path):
+    folder, header, netlist = sign_off_run(tmp_path)
+    with open(header, "w") as handle:
+        handle.write(HEADER.format(corner="ff_hot"))
+    assert bench.sibling_run(folder, "staircase", header, netlist) is None
+    assert bench.sibling_run(folder, "model", header, netlist) is None
+
+
+def test_an_unfinished_staircase_run_gives_nothing_yet(tmp_path):
+    folder, header, netlist = sign_off_run(tmp_path, finished=False)
+    assert bench.finished_staircase(bench.sibling_run(folder, "staircase", header, netlist)) is None
+
+
+def test_waiting_stops_after_its_count_of_polls():
+    calls = []
+    assert bench.wait_for(lambda other: calls.append(other), "run", polls=3, pause=0) is None
+    assert calls == ["run"] * 3
+    answers = iter([None, "found", "late"])
+    assert bench.wait_for(lambda other: next(answers), "run", polls=5, pause=0) == "found"
+
+
+def test_agreement_takes_the_sibling_runs(tmp_path, monkeypatch, capsys):
+    folder, header, netlist = sign_off_run(tmp_path)
+    monkeypatch.setattr(bench, "transistor_staircase", refuse)
+    monkeypatch.setattr(bench, "measurement_set", refuse)
+    bench.agreement(folder, header, netlist)
+    inputs = [0.4625, 1.3375, 0.5875, 1.2125, 0.7125, 1.0875, 0.8375, 0.9625]
+    model = staircase_codes(Parameters.from_measurements(measurements()), inputs)
+    expected = max(abs(ours - theirs) for ours, theirs in zip(model, STAIRCASE_CODES))
+    out = capsys.readouterr().out
+    assert "transistor codes from the staircase bench's run" in out
+    assert "measurement set from the model bench's run" in out
+    assert f"max_code_difference_lsb = {expected}\n" in out
+    assert os.path.exists(os.path.join(folder, "measurements.json"))
+
+
+def test_agreement_simulates_what_no_sibling_run_holds(tmp_path, monkeypatch, capsys):
+    folder, header, netlist = sign_off_run(tmp_path, staircase=False, model=False)
+    inputs = [0.4625, 1.3375]
+    monkeypatch.setattr(bench, "transistor_staircase", lambda *arguments: (inputs, [0, 1023]))
+    monkeypatch.setattr(bench, "measurement_set", lambda *arguments: measurements())
+    bench.agreement(folder, header, netlist)
+    model = staircase_codes(Parameters.from_measurements(measurements()), inputs)
+    out = capsys.readouterr().out
+    assert "sibling" not in out and "staircase bench's run" not in out
+    assert f"max_code_difference_lsb = {max(model[0], 1023 - model[1])}\n" in out
+
+
+def test_agreement_fails_on_garbled_sibling_codes(tmp_path, monkeypatch):
+    folder, header, netlist = sign_off_run(tmp_path)
+    with open(os.path.join(tmp_path, "spec", "staircase", "tt", "codes.log"), "w") as handle:
+        handle.write("code 10835 sixty-six\n")
+    monkeypatch.setattr(bench, "transistor_staircase", refuse)
+    with pytest.raises(params.RecordError):
+        bench.agreement(folder, header, netlist)
+
+
+def test_a_garbled_measurement_set_of_the_model_run_fails(tmp_path):
+    folder, header, netlist = sign_off_run(tmp_path)
+    with open(os.path.join(tmp_path, "spec", "model", "tt", "measurements.json"), "w") as handle:
+        handle.write("{\"gain\": ")
+    with pytest.raises(params.RecordError):
+        bench.finished_measurements(bench.sibling_run(folder, "model", header, netlist))
