@@ -294,6 +294,21 @@ three runs took about 35 minutes each of wall time and set the run's length with
 bench. The comparator's power-down added 1.5 to 7.5 % of time points to a conversion (Comparators),
 so the sign-off costs about what it did before.
 
+**The agreement bench without its own staircase.** The agreement bench simulated the staircase deck and
+the model's block and stage runs again at each corner, on the same netlists and models as the
+staircase and model benches of the same sign-off run. In the clean-clone run of a79cb6c its transistor
+codes equal the staircase bench's at all three corners (71 to 584 at tt, 73 to 585 at ss_cold, 70 to
+582 at ff_hot), and its measurement sets equal the model bench's byte for byte. The bench now takes
+both from those runs: it finds the staircase and model runs at its own corner in the sign-off's run
+folder, uses them only if their netlists hold the same subcircuits and their headers the same models
+and options, waits a bounded number of polls for them to finish (160 for the staircase, 60 for the
+model, 15 s apart), and simulates them itself if either is missing, differs or never finishes, as
+when it runs alone. signoff empties its run folder before each run, so no run of an earlier design
+can be taken. Running ``staircase``, ``model`` and ``agreement`` together at tt (``signoff sim``, three
+jobs, extracted core) took 1,621 s of CPU in 22 minutes, and the agreement bench printed the codes of
+the staircase run and 1 LSB, as the clean-clone run did. That removes about 90 of the 457 CPU
+minutes.
+
 Stage
 -----
 
