@@ -136,8 +136,10 @@ referred through the feedback factor, and capacitor mismatch drawn by seed. It t
 set at each corner from the block decks and a short stage run on the extracted core
 (`benches/stage_lines.sp`), gathered by `model/params.py`. Two command benches use that same set:
 `model` gives the SNDR of a 2,048-point coherent record near fs/10 at -0.5 dBFS, worst of eight
-mismatch seeds, and `agreement` runs the transistor staircase and then the same set, and compares
-the codes one by one, without a fit, printing the model's unrounded code beside each. `make model-records` writes a 16,384-point spectrum and a code-density record
+mismatch seeds, and `agreement` compares the model's codes on the staircase inputs with the
+transistor codes one by one, without a fit, printing the model's unrounded code beside each. In a
+sign-off run it takes the transistor codes and the set from the `staircase` and `model` runs at its
+corner, which used the same netlists, and simulates both itself when it runs alone. `make model-records` writes a 16,384-point spectrum and a code-density record
 (INL and DNL of every code) at each corner into `doc/records/` from the last sign-off's sets.
 
 The controller is checked without transistors by three command benches. `controller_bench` runs
