@@ -12,6 +12,9 @@ xmb5 tail3_mirror ib avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=2 mult=2 a
 * channel charge, which moves it when they enter and leave triode around a power-down.
 xmb6 pbleed ib avss avss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 4 uA into the bleed reference
 xmb7 pbleed pbleed avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 uA a unit, as in the bleed sources
+* The bleed sources' channel charge kicks pbleed when they leave triode at a wake-up. 2 pF to avdd
+* holds their gate-source voltage against it; it slows the recovery, but the kick shrinks more.
+xcpb pbleed avdd sky130_fd_pr__cap_mim_m3_1 w=31.7 l=31.7  $ 2 pF, 30 mV kick instead of 55 mV
 
 * Every tail mirrors ib, so a swing on ib moves all stages at once. 2 pF holds it still and filters
 * the bias noise, which the floating summing node turns into input noise through xm1a's gate: the
