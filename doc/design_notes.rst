@@ -523,10 +523,10 @@ down, so the output reads not crossed and the level leg carries no current. At a
 wakes with the preset, and a crossed reading of the new pair's held residue in the preset is harmless
 because the run has not started. The ``comparator_wake`` bench starts the stage from power-up with ib,
 pbias and pbleed at 0 V, runs a first transfer and then a transfer after a sleep. It reads no crossing
-latch set at the preset end, a coarse delay of 8.6 to 8.9 ns for the first transfer and 8.9 to 9.4 ns
-after the wake-up (tt, ss_cold, ff_hot), with 35.7 ns from the wake-up to the preset end at ff_hot
-and 27.2 ns at ff, 1.98 V and 0 C, the shortest preset of the crossed corners, where the delays
-read 8.1 and 8.9 ns (schematic comparator, extracted core).
+latch set at the preset end, a coarse delay of 8.5 to 8.6 ns for the first transfer and 8.3 to 8.6 ns
+after the wake-up (tt, ss_cold, ff_hot; schematic comparator, extracted core), with 35.7 ns from the
+wake-up to the preset end at ff_hot and 27.2 ns at ff, 1.98 V and 0 C, the shortest preset of the
+crossed corners, where both delays read 8.5 ns (crossed corners, schematic).
 
 **Converter with the power-down.** The staircase at tt reads 71, 968, 199, 840, 327, 712, 456 and 584,
 worst 0.46 LSB after gain and offset, with 416 ns from S to the next edge, a lowest summing node of
@@ -542,8 +542,24 @@ wake-up read 10.1 ns at ss_cold, 1.8 ns more than in the first transfer (``compa
 fixes were run. Keeping 26 uA of the tail on the pointed pair while down, a little more than the
 22 uA of the bleeds, kept them saturated and gave 7.8 ns after a wake-up, but cost about 10 uA of mean
 supply current (below). The bleed reference now runs at 4 uA (xmb6 and xmb7 at four units) with the
-whole tail switched, which gives 8.9 to 9.4 ns after a wake-up and 8.6 to 8.9 ns in the first
+whole tail switched, which gave 8.9 to 9.4 ns after a wake-up and 8.6 to 8.9 ns in the first
 transfer at the three corners, for 3 uA of supply current.
+
+**Wake-up at ss_cold_low_rc.** With the 4 uA bleed reference this crossed corner read 10.19 ns after a
+wake-up against our own 10 ns, and 9.63 ns in the first transfer (``comparator_wake``, schematic). Its
+waveform shows pbleed kicked twice: 55 mV down when stage1 leaves avdd at the wake-up, and another 24 mV
+at the crossing. The preset leaves the new pair's input 0.23 V below vth, so that side's stage1 sits at
+avdd again with its bleed source in triode, and the crossing pulls it out. First attempt: a MIM
+capacitor from pbleed to avdd (xcpb) holds the bleed sources' gate-source voltage. It slows the
+recovery, but the kick shrinks more: 0.5, 1 and 2 pF read 9.95, 9.74 and 9.38 ns after the wake-up and
+9.55, 9.51 and 9.47 ns in the first transfer there, with the kick at the wake-up down to 30 mV at 2 pF.
+A bleed reference of 8 uA instead read 9.62 ns after the wake-up but 9.90 ns in the first transfer, for
+4 uA more supply current. The comparator has the 2 pF. Every crossed corner then meets the row, 7.67 to
+9.38 ns after the wake-up and 7.59 to 9.47 ns in the first transfer, with the noise at fs_hot 146.4 uV
+against 146.2 uV (crossed corners, schematic). At tt, ss_cold and ff_hot (schematic comparator,
+extracted core) the coarse delay reads 7.8 to 8.2 ns against 8.4 to 8.9 ns (``block_tdc_delay``), the
+fine delay is within 0.02 ns and the noise within 0.3 uV of before (``comparator_noise``, 137.6 uV at
+85 C and 1.62 V), and the supply current at tt reads 54.98 uA against 54.72 uA.
 
 **Residue offset of the steered comparator.** With vth at 0.902 V the residue bench read offsets of
 4.71 mV at vcm for the first transfer and 4.78 and 4.81 mV for the later ones (tt, extracted core, with
@@ -552,20 +568,27 @@ as the review of the hand-over expected: at S the released input device turns of
 moves its floating summing node and vout, which the load pair samples. About 3.2 mV of residue a mV of
 vth, so vth is now 0.9004 V. With the final comparator the offsets are 0.32, 0.35 and 0.22 mV at tt,
 1.78, 1.90 and 1.79 mV at ss_cold and -0.62, -1.33 and -1.55 mV at ff_hot, with departures up to
-0.16, 0.19 and 0.29 mV (``residue``, extracted core).
+0.16, 0.19 and 0.29 mV (``residue``, extracted core). With 2 pF on pbleed the later offsets at tt
+are 0.12 and 0.15 mV against 0.35 and 0.22 mV, the first 0.32 mV as before, and the departure 0.19 mV.
+The first residues move by up to 0.08 mV, the second and third by up to 0.31 and 0.69 mV, since
+each transfer doubles the shift of the one before.
 
 **Supply current.** The comparator draws about 73 uA while on and 7 uA while down (its references,
 with the bleed reference at 4 uA). The ``supply_current`` bench takes the larger of two conversions,
-and the first after reset keeps the comparator on in its clock 0, so it reads 54.7 uA at tt (50.7 uA
-for the second conversion), against 67.5 uA before and our own 60 uA. On the way there, with the bleed
-reference at 1 uA, the whole tail switched read 51.4 and 47.8 uA but missed the coarse delay after a
-wake-up (above), 26 uA of tail left on read 61.2 and 59.0 uA, and 24 uA left on read 60.7 and 58.2 uA
-with only about 1 uA a side for the diodes while down. The 45 uA we aimed at needs the comparator on
-for less of each transfer, since it is on from the swap to the strobe, about 60 % of a conversion.
+and the first after reset keeps the comparator on in its clock 0, so it reads 55.0 uA at tt (50.7 uA
+for the second conversion, with 2 pF on pbleed), against 67.5 uA before and our own 60 uA. On the way
+there, with the bleed reference at 1 uA, the whole tail switched read 51.4 and 47.8 uA but missed the
+coarse delay after a wake-up (above), 26 uA of tail left on read 61.2 and 59.0 uA, and 24 uA left on
+read 60.7 and 58.2 uA with only about 1 uA a side for the diodes while down. The 45 uA we aimed at needs
+the comparator on for less of each transfer, since it is on from the swap to the strobe, about 60 % of
+a conversion.
 
 **Offset of the steered comparator.** Over 30 mismatch samples at tt the worst offset is 2.53 mV
 (sample 9) and the sigma 1.16 mV (``block_tdc_offset``, schematic), inside our own 3 mV, against
 3.23 mV before. The bleeds carry 11 uA of 25 uA a side rather than 10 of 20, with the same diodes.
+The capacitor on pbleed draws its own mismatch value ahead of the devices below it, so the samples are
+a new draw: the worst is 2.68 mV (sample 26) and the sigma 1.15 mV. A capacitor leaves the DC sweep
+unchanged.
 
 **Bit comparator kickback.** A fast tail kicked about 3 fC into the 10 kOhm reference and decided
 wrongly by tens of mV; a weak tail fixed it. An SR latch whose NAND gates loaded the latch nodes
