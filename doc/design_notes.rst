@@ -568,10 +568,11 @@ as the review of the hand-over expected: at S the released input device turns of
 moves its floating summing node and vout, which the load pair samples. About 3.2 mV of residue a mV of
 vth, so vth is now 0.9004 V. With the final comparator the offsets are 0.32, 0.35 and 0.22 mV at tt,
 1.78, 1.90 and 1.79 mV at ss_cold and -0.62, -1.33 and -1.55 mV at ff_hot, with departures up to
-0.16, 0.19 and 0.29 mV (``residue``, extracted core). With 2 pF on pbleed the later offsets at tt
-are 0.12 and 0.15 mV against 0.35 and 0.22 mV, the first 0.32 mV as before, and the departure 0.19 mV.
-The first residues move by up to 0.08 mV, the second and third by up to 0.31 and 0.69 mV, since
-each transfer doubles the shift of the one before.
+0.16, 0.19 and 0.29 mV (``residue``, extracted core). With 2 pF on pbleed they read 0.32, 0.12 and
+0.15 mV at tt, 1.76, 1.67 and 1.70 mV at ss_cold and -0.63, -1.68 and -1.66 mV at ff_hot, with
+departures up to 0.19, 0.19 and 0.29 mV: the later transfers move by -0.1 to -0.35 mV and the first
+by less than 0.01 mV. The first residues move by up to 0.08 mV, the second and third by up to 0.43
+and 0.97 mV, since each transfer doubles the shift of the one before.
 
 **Supply current.** The comparator draws about 73 uA while on and 7 uA while down (its references,
 with the bleed reference at 4 uA). The ``supply_current`` bench takes the larger of two conversions,
