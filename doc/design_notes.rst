@@ -570,8 +570,8 @@ vth, so vth is now 0.9004 V. With the final comparator the offsets are 0.32, 0.3
 1.78, 1.90 and 1.79 mV at ss_cold and -0.62, -1.33 and -1.55 mV at ff_hot, with departures up to
 0.16, 0.19 and 0.29 mV (``residue``, extracted core). With 2 pF on pbleed they read 0.32, 0.12 and
 0.15 mV at tt, 1.76, 1.67 and 1.70 mV at ss_cold and -0.63, -1.68 and -1.66 mV at ff_hot, with
-departures up to 0.19, 0.19 and 0.29 mV: the later transfers move by -0.1 to -0.35 mV and the first
-by less than 0.01 mV. The first residues move by up to 0.08 mV, the second and third by up to 0.43
+departures up to 0.19, 0.19 and 0.29 mV: the later transfers move by -0.07 to -0.35 mV and the first
+by 0.02 mV at most. The first residues move by up to 0.08 mV, the second and third by up to 0.43
 and 0.97 mV, since each transfer doubles the shift of the one before.
 
 **Supply current.** The comparator draws about 73 uA while on and 7 uA while down (its references,
