@@ -12,7 +12,7 @@ xcore vin vout vrefp vrefn vcm xa xb bc
 xdrv track xfer_a xfer_b refp refn sel_in top_a top_b ptr_a preset
 + gvin_a gvin_a_p gload_a gload_a_p gxfer_a gxfer_a_p grefp_a_p gvcm_a gvcm_a_p grefn_a
 + gload_b gload_b_p gxfer_b gxfer_b_p grefp_b_p gvcm_b gvcm_b_p grefn_b
-+ gtop_a_p gtop_b_p gcmp_a gcmp_a_p gcmp_b gcmp_b_p gbit_vin gbit_vin_p gbit_vout gbit_vout_p gpreset
++ gtop_a_p gtop_b_p gcmp_a gcmp_b gbit_vin gbit_vin_p gbit_vout gbit_vout_p gpreset
 + swap_a swap_b gtop_a gtop_b avdd avss switch_drivers
 
 * threshold detection and sequencing

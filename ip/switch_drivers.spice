@@ -3,7 +3,7 @@
 .subckt switch_drivers track xfer_a xfer_b refp refn sel_in top_a top_b ptr_a preset
 + gvin_a gvin_a_p gload_a gload_a_p gxfer_a gxfer_a_p grefp_a_p gvcm_a gvcm_a_p grefn_a
 + gload_b gload_b_p gxfer_b gxfer_b_p grefp_b_p gvcm_b gvcm_b_p grefn_b
-+ gtop_a_p gtop_b_p gcmp_a gcmp_a_p gcmp_b gcmp_b_p gbit_vin gbit_vin_p gbit_vout gbit_vout_p gpreset
++ gtop_a_p gtop_b_p gcmp_a gcmp_b gbit_vin gbit_vin_p gbit_vout gbit_vout_p gpreset
 + swap_a swap_b gtop_a gtop_b avdd avss
 
 * input buffers
@@ -164,19 +164,13 @@ xoswbp1 oswb_s gload_a_p avdd avdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435
 xoswbn0 swap_b gxfer_b_p avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoswbn1 swap_b gload_a_p avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* comparator input select
-xocpbp0 gcmp_b ptr_a ocpb_s avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long pull-up slows the make
-xocpbp1 ocpb_s gcmp_a avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xocpbn0 gcmp_b ptr_a avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xocpbn1 gcmp_b gcmp_a avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xocpbpn gcmp_b_p gcmp_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xocpbpp gcmp_b_p gcmp_b avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xocpan0 gcmp_a_p ptr_a ocpa_s avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long pull-down slows the make
-xocpan1 ocpa_s gcmp_b_p avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xocpap0 gcmp_a_p ptr_a avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xocpap1 gcmp_a_p gcmp_b_p avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xocpann gcmp_a gcmp_a_p avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xocpanp gcmp_a gcmp_a_p avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* comparator tail select
+* The pointer steers the comparator's tail current in its drain, so plain complementary drive
+* serves: no plate is shared, and a short overlap only splits the tail for a moment.
+xocpbn gcmp_b ptr_a avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4 um nfet gate and the inverter
+xocpbp gcmp_b ptr_a avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xocpan gcmp_a gcmp_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4 um nfet gate
+xocpap gcmp_a gcmp_b avdd avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * bit comparator input select
 xobtop0 gbit_vout sel_in obto_s avdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long pull-up slows the make
