@@ -14,7 +14,7 @@ xdecap avss vdd_logic avss avss sky130_fd_pr__nfet_01v8 w=10 l=10 m=12 mult=12 a
 * followed every edge of its gate, and the solver spent about 20 steps a transfer on it.
 xslowap slow_a swap_a vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ fast reset when the transfer ends
 xslowan slow_a swap_a avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ starved pull-down, 40 ns at tt
-xslowac slow_a avss sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66  $ 150 fF timing capacitor
+xslowac avss slow_a avss avss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 150 fF timing capacitor
 xlateap late_a slow_a vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xlatean late_a slow_a avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xearlyap early_a late_a vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -23,7 +23,7 @@ xearlyan early_a late_a avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 * preset one-shot of pair B
 xslowbp slow_b swap_b vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ fast reset when the transfer ends
 xslowbn slow_b swap_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ starved pull-down, 40 ns at tt
-xslowbc slow_b avss sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66  $ 150 fF timing capacitor
+xslowbc avss slow_b avss avss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 150 fF timing capacitor
 xlatebp late_b slow_b vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xlatebn late_b slow_b avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xearlybp early_b late_b vdd_logic vdd_logic sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
