@@ -294,6 +294,68 @@ three runs took about 35 minutes each of wall time and set the run's length with
 bench. The comparator's power-down added 1.5 to 7.5 % of time points to a conversion (Comparators),
 so the sign-off costs about what it did before.
 
+**Fewer devices in the logic and drivers.** The comparator's tail is steered in its drain, where no
+plate is shared, so its select needs no break-before-make: the twelve-device group of the drivers,
+two chained events at every pointer move, is now two inverters from ptr_a (gcmp_b, then gcmp_a), and
+the unused gcmp_a_p and gcmp_b_p are gone. The coarse enable e1 is now the output of its NOR gate,
+without the two inverters that only buffered it. cbsc_logic has 178 MOSFETs instead of 180 and
+switch_drivers 144 instead of 152, 487 in the stage against 497 (both bit comparators counted).
+
+One conversion of 1.3448 V from reset at tt (extracted core, Gear trtol 0.5 with KLU, ``rusage all``
+after ``run``) and one of 0.8448 V at each corner, before (2857daf) and after:
+
+===============================  ===========  ==========  ==========  ========  ====
+Run                              Time points  Rejected    Iterations  CPU (s)   Code
+===============================  ===========  ==========  ==========  ========  ====
+1.3448 V, tt, before             13,615       3,878       51,134      214       968
+1.3448 V, tt, after              13,613       3,926       51,101      156       968
+0.8448 V, tt, before             13,283       3,755       49,432      168       456
+0.8448 V, tt, after              13,386       3,824       50,558      140       456
+0.8448 V, ss_cold, before        13,272       3,742       49,723      185       457
+0.8448 V, ss_cold, after         13,199       3,759       49,495      155       457
+0.8448 V, ff_hot, before         12,294       3,474       45,885      174       454
+0.8448 V, ff_hot, after          12,319       3,502       45,719      158       454
+===============================  ===========  ==========  ==========  ========  ====
+
+The CPU column is the analysis time of each run on a shared machine and carries the load of the
+other runs beside it. Run side by side three times, the 1.3448 V conversion took 164 and 176 s,
+241 and 238 s, and 232 and 232 s of analysis (before and after, tt), so no change shows above the
+noise of the machine. The time points did not fall, so what is saved is the cost of a point, about
+2 % by the device count; where the steps of the removed events went was not examined. Under Gear
+trtol 0.25 with KLU the after design reads 456, 457 and 454 at 0.8448 V (tt, ss_cold, ff_hot;
+16,748, 16,823 and 15,370 time points).
+
+On the residue bench at tt the figures moved by at most 0.04 mV against the clean-clone run: offset
+at vcm 0.311 against 0.322 mV, later offset 0.389 against 0.349 mV, deviation 0.166 against
+0.164 mV (``residue``, extracted core). The first transfers moved by at most 0.031 mV; once the
+change it starts from is taken out, each second transfer (pair B to pair A) moved by 0.03 to
+0.06 mV and each third by at most 0.03 mV, about the same shift in every sample. That points to the
+hand-over, where the tail now reaches the new pair one gate delay after leaving the old one instead
+of after the former slow make; no run separated the two changes.
+
+The staircase at tt reads 71, 968, 199, 840, 327, 712, 456 and 584 as the clean-clone run did, with
+417.2 ns from S to the next edge (416.5 before), 0.787 ns from the C2 reference switch to the preset
+(0.788), 0.275 ns from the top-plate opening to the strobe (0.276), 0.411 V on the lowest summing
+node (0.411), a coarse delay of 9.56 ns (9.56) and a fine delay of 12.36 ns (12.38) (``staircase``,
+extracted core, 1,353 s of user CPU). The preset lasts 39.63 and 39.64 ns for pairs A and B at tt
+against 39.41 and 39.64 ns before, and within 0.05 ns of before at ss_cold and ff_hot
+(``block_preset``, schematic). The wake-up bench at tt reads coarse delays of 8.74 and 9.38 ns and
+fine delays of 12.27 and 12.28 ns (first transfer and after a sleep) against 8.74, 9.40, 12.28 and
+12.26 ns, with no false crossing (``comparator_wake``, extracted core).
+
+Two changes were tried and taken out:
+
+- The fine enable e2 as one NOR of run_b, c1_b and s in place of a NAND and an inverter. It saved
+  280 time points of the 1.3448 V conversion (13,246 against 13,526), but s, with its 100 fF, rises
+  later than e2_b did, so the fine ramp stopped later: the residue bench's offset at vcm went from
+  0.322 to -0.045 mV and its later offset from 0.349 to -0.151 mV, and 1.3448 V read 967 instead of
+  968 (tt, extracted core, with the changes above and the 150 fF MIM capacitors below).
+- The preset one-shots' timing capacitors as MIM. With 150 fF the preset lasted 47.7 ns at tt
+  against 39.4 to 39.6 ns; with 120 fF it lasted 39.7 ns at tt but 58.2 ns at ss_cold and 32.4 ns
+  at ff_hot, against 51.8 and 36.5 ns with the MOS capacitors (``block_preset``, schematic). The
+  MOS gate's capacitance follows the process with the starved device's current and keeps the spread
+  narrow, so the one-shots keep their MOS capacitors.
+
 Stage
 -----
 
