@@ -329,9 +329,10 @@ On the residue bench at tt the figures moved by at most 0.04 mV against the clea
 at vcm 0.311 against 0.322 mV, later offset 0.389 against 0.349 mV, deviation 0.166 against
 0.164 mV (``residue``, extracted core). The first transfers moved by at most 0.031 mV; once the
 change it starts from is taken out, each second transfer (pair B to pair A) moved by 0.03 to
-0.06 mV and each third by at most 0.03 mV, about the same shift in every sample. That points to the
-hand-over, where the tail now reaches the new pair one gate delay after leaving the old one instead
-of after the former slow make; no run separated the two changes.
+0.06 mV and each third by at most 0.03 mV, about the same shift in every sample. The tail select
+alone, with the coarse enable as before, gives the same (later offset 0.394 mV, offset at vcm
+0.306 mV), so the shift comes from the hand-over, where the tail now reaches the new pair one gate
+delay after leaving the old one instead of after the former slow make.
 
 The staircase at tt reads 71, 968, 199, 840, 327, 712, 456 and 584 as the clean-clone run did, with
 417.2 ns from S to the next edge (416.5 before), 0.787 ns from the C2 reference switch to the preset
