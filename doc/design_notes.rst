@@ -637,7 +637,10 @@ A bleed reference of 8 uA instead read 9.62 ns after the wake-up but 9.90 ns in 
 against 146.2 uV (crossed corners, schematic). At tt, ss_cold and ff_hot (schematic comparator,
 extracted core) the coarse delay reads 7.8 to 8.2 ns against 8.4 to 8.9 ns (``block_tdc_delay``), the
 fine delay is within 0.02 ns and the noise within 0.3 uV of before (``comparator_noise``, 137.6 uV at
-85 C and 1.62 V), and the supply current at tt reads 54.98 uA against 54.72 uA.
+85 C and 1.62 V), and the supply current at tt reads 54.98 uA against 54.72 uA. With the capacitor and
+the fewer-device logic and drivers (Simulation) together, one conversion of 0.8448 V from reset reads
+455, 457 and 454 (tt, ss_cold, ff_hot) under both Gear trtol 0.5 and 0.25 with KLU (``signoff sim`` of
+the one-conversion deck, extracted core); tt read 456 before the capacitor.
 
 **Residue offset of the steered comparator.** With vth at 0.902 V the residue bench read offsets of
 4.71 mV at vcm for the first transfer and 4.78 and 4.81 mV for the later ones (tt, extracted core, with
