@@ -372,6 +372,46 @@ Two changes were tried and taken out:
   MOS gate's capacitance follows the process with the starved device's current and keeps the spread
   narrow, so the one-shots keep their MOS capacitors.
 
+**CPU by bench after these changes.** The clean-clone ``.ci/run`` of 6ae9111 (empty HOME, 8 cores,
+under ``/usr/bin/time -v``), with the agreement bench on the staircase and model runs, the
+fewer-device drivers and the 2 pF on pbleed (Comparators), took 19,786 s of user and 146 s of system
+time, 332 CPU minutes, in 55 minutes of wall time, and signed off both configurations. The CPU of each
+bench is summed over its processes, sampled every 3 s from ``/proc`` as before (326 of the 332 minutes
+accounted for). The agreement bench's Python ran in the clone's root folder, where all Python
+processes together took 1.2 minutes.
+
+======================  ====  ======================  ======================
+Bench                   Runs  a79cb6c (clean clone)   6ae9111 (clean clone)
+======================  ====  ======================  ======================
+staircase               6     141 min                 131 min
+agreement               3     90 min                  under 1.2 min
+supply_ripple           3     83 min                  71 min
+residue                 3     38 min                  36 min
+overrange               3     33 min                  29 min
+fault_circuit_model     3     18 min                  18 min
+model                   3     17 min                  15 min
+block_tdc_offset        31    7.5 min                 6.3 min
+supply_current          1     6.2 min                 5.5 min
+controller_flow         1     5.6 min                 5.0 min
+block_bit_comparator    31    5.3 min                 4.9 min
+comparator_wake         3     2.4 min                 2.0 min
+every other bench             under 3 min             under 1 min
+whole run                     457 min, 72 min wall    332 min, 55 min wall
+======================  ====  ======================  ======================
+
+Apart from the agreement bench, each bench took 5 to 15 % less CPU, which is within the load's noise
+on the cost of a conversion (above); the time points a conversion did not fall. The same conversions
+and records make up the rest: about 117 conversions' worth of locked runs (the staircase's 48, the
+supply ripple's 27, the over-range bench's 12 and the residue bench's 13 or so, the supply current's 2
+and the model's stage runs) at 140 to 210 s of CPU each hold about 270 to 400 CPU minutes at the
+present cost of a conversion. 200 minutes needs about 100 s a conversion, that is half the points
+or half the cost of a point. Neither lever tried gives that without moving a figure: looser
+tolerances moved a timing row, a stall and a supply-ripple code (above), and the cuts in the logic
+and drivers that kept the plate order, the latch hardening and the residue saved about 2 % by the
+device count; no further such cut was found.
+What is left is a different sequencing circuit with fewer separate switching events a transfer,
+which is a redesign of the logic and not a change of sizes.
+
 Stage
 -----
 

@@ -39,9 +39,9 @@ end, and it wakes a whole clock before pair A samples.
 
 ## Results
 
-Every figure comes from the clean-clone run of `.ci/run` of the design at a79cb6c (`signoff run
+Every figure comes from the clean-clone run of `.ci/run` of the design at 6ae9111 (`signoff run
 signoff/cbsc_adc.toml`, on the bench named), and the model's long records from that run's measurement
-sets (`make model-records`); later commits change documents and the datasheet's generator only. The
+sets (`make model-records`); later commits change documents only. The
 converter and block benches simulate the extracted
 core (capacitance only) with every other block as its schematic; signoff's status column calls such a
 run schematic, because not every block is drawn. Rows marked missed are in `signoff/pending`.
@@ -49,57 +49,57 @@ run schematic, because not every block is drawn. Rows marked missed are in `sign
 <!-- results: written by doc/datasheet.py (make datasheet) -->
 | Row | Limit | Result | Bench | Status |
 |---|---|---|---|---|
-| Staircase at typical, worst of 8 codes after gain and offset | at most 1.5 LSB | 0 LSB, worst of 3 samples (tt) | `staircase` | met on the schematic |
-| Staircase at every corner | at most 3 LSB | 0.464 (tt), 0 (ss_cold), 0 (ff_hot) LSB | `staircase` | met on the schematic |
-| Residue departure from its line over a 1.0 V span | at most 0.5 mV | 0.1639 (tt), 0.1935 (ss_cold), 0.2901 (ff_hot) mV | `residue` | met on the schematic |
-| Comparator input noise to 100 MHz (estimate from .noise) | at most 150 uV rms | 109.7 (tt), 103.3 (ss_cold), 126.6 (ff_hot) uV rms | `comparator_noise` | met on the schematic |
-| Code change with 20 mVpp, 1 MHz on avdd | at most 1 LSB rms | 0 (tt), 0 (ss_cold), 0.6124 (ff_hot) LSB rms | `supply_ripple` | met on the schematic |
-| Mean analog supply current | at most 90 uA | 54.72 (tt) uA | `supply_current` | met on the schematic |
-| Mean analog supply current, stretch | at most 60 uA | 54.72 (tt) uA | `supply_current` | met on the schematic (stretch) |
-| Model SNDR near fs/10 | at least 52 dB | 58.88 (tt), 59.04 (ss_cold), 58.37 (ff_hot) dB | `model` | met on the schematic |
-| Model SNDR near fs/10, stretch | at least 58 dB | 58.88 (tt), 59.04 (ss_cold), 58.37 (ff_hot) dB | `model` | met on the schematic (stretch) |
+| Staircase at typical, worst of 8 codes after gain and offset | at most 1.5 LSB | 0.726 LSB, worst of 3 samples (tt) | `staircase` | met on the schematic |
+| Staircase at every corner | at most 3 LSB | 0.726 (tt), 0 (ss_cold), 0.583 (ff_hot) LSB | `staircase` | met on the schematic |
+| Residue departure from its line over a 1.0 V span | at most 0.5 mV | 0.1491 (tt), 0.1998 (ss_cold), 0.2795 (ff_hot) mV | `residue` | met on the schematic |
+| Comparator input noise to 100 MHz (estimate from .noise) | at most 150 uV rms | 109.9 (tt), 103.4 (ss_cold), 126.9 (ff_hot) uV rms | `comparator_noise` | met on the schematic |
+| Code change with 20 mVpp, 1 MHz on avdd | at most 1 LSB rms | 0 (tt), 0 (ss_cold), 0 (ff_hot) LSB rms | `supply_ripple` | met on the schematic |
+| Mean analog supply current | at most 90 uA | 54.89 (tt) uA | `supply_current` | met on the schematic |
+| Mean analog supply current, stretch | at most 60 uA | 54.89 (tt) uA | `supply_current` | met on the schematic (stretch) |
+| Model SNDR near fs/10 | at least 52 dB | 58.96 (tt), 59.14 (ss_cold), 58.47 (ff_hot) dB | `model` | met on the schematic |
+| Model SNDR near fs/10, stretch | at least 58 dB | 58.96 (tt), 59.14 (ss_cold), 58.47 (ff_hot) dB | `model` | met on the schematic (stretch) |
 | Model against transistors on the staircase | at most 1 LSB | 1 (tt), 0 (ss_cold), 1 (ff_hot) LSB | `agreement` | met on the schematic |
 | Controller bench failures | at most 0 | 0 (tt) | `controller_bench` (RTL simulation) | met |
 | Controller outputs unknown after reset | at most 0 | 0 (tt) | `controller_reset` (RTL simulation) | met |
 | Controller routing violations | at most 0 | 0 (tt) | `controller_flow` (routed gate netlist) | met |
 | Controller setup slack | at least 0 ns | 88.93 (tt) ns | `controller_flow` (routed gate netlist) | met |
 | Controller hold slack | at least 0 ns | 0.1117 (tt) ns | `controller_flow` (routed gate netlist) | met |
-| Later conversions at a different input | at most 3 LSB | 0.464 (tt), 0 (ss_cold), 0 (ff_hot) LSB | `staircase` | met on the schematic |
-| Margin from S to the next edge | at least 100 ns | 416.5 (tt), 424.7 (ss_cold), 437.9 (ff_hot) ns | `staircase` | met on the schematic |
-| Preset start after the C2 reference switch closes | at least 0 ns | 0.788 (tt), 1.239 (ss_cold), 0.5942 (ff_hot) ns | `staircase` | met on the schematic |
-| Strobe after the load pair's top plate opens | at least 0 ns | 0.2757 (tt), 0.409 (ss_cold), 0.2125 (ff_hot) ns | `staircase` | met on the schematic |
-| Lowest summing node during a preset | at least 0.1 V | 0.4109 (tt), 0.3956 (ss_cold), 0.4273 (ff_hot) V | `staircase` | met on the schematic |
-| Comparator delay at the coarse crossing, in the converter | at most 10 ns | 9.559 (tt), 9.565 (ss_cold), 9.132 (ff_hot) ns | `staircase` | met on the schematic |
-| Comparator delay at the fine crossing, in the converter | at most 50 ns | 12.38 (tt), 12.22 (ss_cold), 12.98 (ff_hot) ns | `staircase` | met on the schematic |
-| Residue offset at vcm of later transfers | at least -5, at most 5 mV | 0.349 (tt), 1.895 (ss_cold), -1.552 (ff_hot) mV | `residue` | met on the schematic |
+| Later conversions at a different input | at most 3 LSB | 0.726 (tt), 0 (ss_cold), 0.333 (ff_hot) LSB | `staircase` | met on the schematic |
+| Margin from S to the next edge | at least 100 ns | 417.1 (tt), 427.5 (ss_cold), 435.8 (ff_hot) ns | `staircase` | met on the schematic |
+| Preset start after the C2 reference switch closes | at least 0 ns | 0.7876 (tt), 1.239 (ss_cold), 0.5942 (ff_hot) ns | `staircase` | met on the schematic |
+| Strobe after the load pair's top plate opens | at least 0 ns | 0.2758 (tt), 0.4098 (ss_cold), 0.2127 (ff_hot) ns | `staircase` | met on the schematic |
+| Lowest summing node during a preset | at least 0.1 V | 0.4109 (tt), 0.3956 (ss_cold), 0.4272 (ff_hot) V | `staircase` | met on the schematic |
+| Comparator delay at the coarse crossing, in the converter | at most 10 ns | 8.832 (tt), 8.689 (ss_cold), 8.618 (ff_hot) ns | `staircase` | met on the schematic |
+| Comparator delay at the fine crossing, in the converter | at most 50 ns | 12.4 (tt), 12.22 (ss_cold), 12.99 (ff_hot) ns | `staircase` | met on the schematic |
+| Residue offset at vcm of later transfers | at least -5, at most 5 mV | 0.148 (tt), 1.719 (ss_cold), -1.651 (ff_hot) mV | `residue` | met on the schematic |
 | Over-range codes monotonic (1 when true) | at least 1 | 1 (tt), 1 (ss_cold), 1 (ff_hot) | `overrange` | met on the schematic |
 | Code at 0.390 V | at most 0 | 0 (tt), 0 (ss_cold), 0 (ff_hot) | `overrange` | met on the schematic |
 | Code at 1.410 V | at least 1023 | 1023 (tt), 1023 (ss_cold), 1023 (ff_hot) | `overrange` | met on the schematic |
 | Over-range transfers that stalled | at most 0 | 0 (tt), 0 (ss_cold), 0 (ff_hot) | `overrange` | met on the schematic |
 | C2/C1 of the worse pair, mismatch samples | at most 0.4 % | 0.1224 %, worst of 30 samples (tt) | `core_ratio` | met |
 | Coarse ramp ceiling on the stage's load | at least 1.45 V | 1.8 (tt), 1.62 (ss_cold), 1.968 (ff_hot) V | `block_ramps` | met on the schematic |
-| Coarse ramp turn-on after e1 | at most 10 ns | 1.934 (tt), 2.309 (ss_cold), 1.171 (ff_hot) ns | `block_ramps` | met on the schematic |
+| Coarse ramp turn-on after e1 | at most 10 ns | 1.934 (tt), 2.309 (ss_cold), 1.172 (ff_hot) ns | `block_ramps` | met on the schematic |
 | Coarse ramp from e1 to 1.45 V | at most 150 ns | 111.3 (tt), 129.6 (ss_cold), 93.68 (ff_hot) ns | `block_ramps` | met on the schematic |
-| Fine ramp current spread over 0.4 to 1.4 V | at most 3 % | 1.675 (tt), 2.635 (ss_cold), 1.258 (ff_hot) % | `block_ramps` | met on the schematic |
-| Comparator delay at the coarse slope, block bench | at most 10 ns | 8.675 (tt), 8.86 (ss_cold), 8.37 (ff_hot) ns | `block_tdc_delay` | met on the schematic |
-| Comparator delay at the fine slope, block bench | at most 50 ns | 12.01 (tt), 11.7 (ss_cold), 12.78 (ff_hot) ns | `block_tdc_delay` | met on the schematic |
-| Threshold comparator offset, mismatch samples | at most 3 mV | 2.525 mV, worst of 30 samples (tt) | `block_tdc_offset` | met on the schematic |
+| Fine ramp current spread over 0.4 to 1.4 V | at most 3 % | 1.68 (tt), 2.634 (ss_cold), 1.258 (ff_hot) % | `block_ramps` | met on the schematic |
+| Comparator delay at the coarse slope, block bench | at most 10 ns | 7.989 (tt), 8.218 (ss_cold), 7.808 (ff_hot) ns | `block_tdc_delay` | met on the schematic |
+| Comparator delay at the fine slope, block bench | at most 50 ns | 12.03 (tt), 11.7 (ss_cold), 12.78 (ff_hot) ns | `block_tdc_delay` | met on the schematic |
+| Threshold comparator offset, mismatch samples | at most 3 mV | 2.675 mV, worst of 30 samples (tt) | `block_tdc_offset` | met on the schematic |
 | Bit comparator offset, mismatch samples | at most 40 mV | 25.09 mV, worst of 30 samples (tt) | `block_bit_comparator` | met on the schematic |
-| Shorter preset one-shot | at least 20 ns | 39.41 (tt), 51.72 (ss_cold), 36.49 (ff_hot) ns | `block_preset` | met on the schematic |
+| Shorter preset one-shot | at least 20 ns | 39.63 (tt), 51.72 (ss_cold), 36.49 (ff_hot) ns | `block_preset` | met on the schematic |
 | Longer preset one-shot | at most 80 ns | 39.64 (tt), 51.78 (ss_cold), 36.52 (ff_hot) ns | `block_preset` | met on the schematic |
-| Comparator input noise, own margin (estimate from .noise) | at most 135 uV rms | 109.7 (tt), 103.3 (ss_cold), 126.6 (ff_hot) uV rms | `comparator_noise` | met on the schematic |
-| Mean analog supply current, own row | at most 60 uA | 54.72 (tt) uA | `supply_current` | met on the schematic |
-| Model SNDR near fs/10, own row at the stretch figure | at least 58 dB | 58.88 (tt), 59.04 (ss_cold), 58.37 (ff_hot) dB | `model` | met on the schematic |
-| Comparator input noise at 85 C and 1.62 V (estimate from .noise) | at most 150 uV rms | 133.6 (tt), 137.5 (ss_cold), 131.1 (ff_hot) uV rms | `comparator_noise` | met on the schematic |
-| Coarse comparator delay, first transfer from power-up | at most 10 ns | 8.735 (tt), 8.882 (ss_cold), 8.61 (ff_hot) ns | `comparator_wake` | met on the schematic |
-| Fine comparator delay, first transfer from power-up | at most 50 ns | 12.28 (tt), 12.13 (ss_cold), 12.92 (ff_hot) ns | `comparator_wake` | met on the schematic |
-| Coarse comparator delay after a sleep | at most 10 ns | 9.395 (tt), 9.324 (ss_cold), 8.926 (ff_hot) ns | `comparator_wake` | met on the schematic |
-| Fine comparator delay after a sleep | at most 50 ns | 12.26 (tt), 12 (ss_cold), 12.9 (ff_hot) ns | `comparator_wake` | met on the schematic |
+| Comparator input noise, own margin (estimate from .noise) | at most 135 uV rms | 109.9 (tt), 103.4 (ss_cold), 126.9 (ff_hot) uV rms | `comparator_noise` | met on the schematic |
+| Mean analog supply current, own row | at most 60 uA | 54.89 (tt) uA | `supply_current` | met on the schematic |
+| Model SNDR near fs/10, own row at the stretch figure | at least 58 dB | 58.96 (tt), 59.14 (ss_cold), 58.47 (ff_hot) dB | `model` | met on the schematic |
+| Comparator input noise at 85 C and 1.62 V (estimate from .noise) | at most 150 uV rms | 133.8 (tt), 137.6 (ss_cold), 131.4 (ff_hot) uV rms | `comparator_noise` | met on the schematic |
+| Coarse comparator delay, first transfer from power-up | at most 10 ns | 8.573 (tt), 8.603 (ss_cold), 8.491 (ff_hot) ns | `comparator_wake` | met on the schematic |
+| Fine comparator delay, first transfer from power-up | at most 50 ns | 12.3 (tt), 12.19 (ss_cold), 12.91 (ff_hot) ns | `comparator_wake` | met on the schematic |
+| Coarse comparator delay after a sleep | at most 10 ns | 8.607 (tt), 8.515 (ss_cold), 8.324 (ff_hot) ns | `comparator_wake` | met on the schematic |
+| Fine comparator delay after a sleep | at most 50 ns | 12.31 (tt), 12.09 (ss_cold), 12.92 (ff_hot) ns | `comparator_wake` | met on the schematic |
 | Crossings read at the preset end after a wake-up | at most 0 | 0 (tt), 0 (ss_cold), 0 (ff_hot) | `comparator_wake` | met on the schematic |
 | Load switch path from vout to a bottom plate | at most 1500 ohm | 627.4 (tt), 1486 (ss_cold), 436.2 (ff_hot) ohm | `core_ron` (cbsc_core) | met |
 | C2/C1 of the worse pair, nominal | at most 0.3 % | 0.04 (tt), 0.0352 (ss_cold), 0.046 (ff_hot) % | `core_ratio` (cbsc_core) | met |
-| Code density from the model | | INL +0.52 / -0.38 LSB, DNL +0.10 / -0.40 LSB (tt); INL +0.52 / -0.36 LSB, DNL +0.12 / -0.44 LSB (ss_cold); INL +0.54 / -0.43 LSB, DNL +0.12 / -0.42 LSB (ff_hot) | model (`doc/records`) | not judged by sign-off |
-| SNDR of the model's long record | | 58.8 dB (tt), 59.0 dB (ss_cold), 58.3 dB (ff_hot) | model (`doc/records`) | not judged by sign-off |
+| Code density from the model | | INL +0.48 / -0.36 LSB, DNL +0.12 / -0.41 LSB (tt); INL +0.49 / -0.35 LSB, DNL +0.09 / -0.37 LSB (ss_cold); INL +0.53 / -0.43 LSB, DNL +0.13 / -0.39 LSB (ff_hot) | model (`doc/records`) | not judged by sign-off |
+| SNDR of the model's long record | | 59.0 dB (tt), 59.0 dB (ss_cold), 58.3 dB (ff_hot) | model (`doc/records`) | not judged by sign-off |
 <!-- results: end -->
 
 The drawn core alone (`signoff run signoff/cbsc_core.toml`, extracted) passes DRC, LVS and its own
@@ -159,9 +159,7 @@ self-checking testbench runs in `make test`. The datasheet (`doc/datasheet.md`) 
 area and the figure of merit.
 
 Open items, with the reasons, are in `signoff/pending`, which CI prints: the sign-off's CPU time,
-which is more than twice what it should be, with its recorded attempts, and the coarse comparator
-delay after a sleep at one crossed corner (10.19 ns against our own 10 ns at ss_cold_low_rc, `make
-crossed`).
+which is well over what it should be, with its recorded attempts.
 
 ## Tools
 
@@ -183,11 +181,10 @@ numpy, which `.ci/run` installs. `make datasheet` and `make plots` also need mat
 | `make crossed` | runs the block benches at eight crossed corners (`corners/crossed.toml`, outside CI) and writes the record in `doc/crossed_corners.rst` |
 
 One conversion takes about 150 to 210 s of CPU (Gear trtol 0.5 with the KLU solver, extracted core).
-The clean-clone run of `.ci/run` of a79cb6c took 72 minutes on 8 cores and 457 CPU minutes, more than
-twice the 200 we aim at: the staircase's six runs of eight conversions take 141 CPU minutes, the
-agreement bench runs the staircase again at every corner (90), and the supply-ripple bench takes 83.
-The design notes (Simulation) give the profile and the CPU by bench, and the overrun is in
-`signoff/pending`.
+The clean-clone run of `.ci/run` of 6ae9111 took 55 minutes on 8 cores and 332 CPU minutes, against
+the 200 we aim at: the staircase's six runs of eight conversions take 131 CPU minutes, the
+supply-ripple bench 71, the residue bench 36 and the over-range bench 29. The design notes
+(Simulation) give the profile and the CPU by bench, and the overrun is in `signoff/pending`.
 
 ## Ports
 

@@ -83,52 +83,52 @@ verdict on the row, and the open rows are listed with their reasons in `signoff/
 
 | Figure | Limit | tt | ss_cold | ff_hot | Unit | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| Staircase at typical, worst of 8 codes after gain and offset | at most 1.5 | 0 (worst of 3 samples) |  |  | LSB | `staircase` | schematic | met on the schematic |
-| Staircase at every corner | at most 3 | 0.464 | 0 | 0 | LSB | `staircase` | schematic | met on the schematic |
-| Residue departure from its line over a 1.0 V span | at most 0.5 | 0.1639 | 0.1935 | 0.2901 | mV | `residue` | schematic | met on the schematic |
-| Comparator input noise to 100 MHz (estimate from .noise) | at most 150 | 109.7 | 103.3 | 126.6 | uV rms | `comparator_noise` | schematic | met on the schematic |
-| Code change with 20 mVpp, 1 MHz on avdd | at most 1 | 0 | 0 | 0.6124 | LSB rms | `supply_ripple` | schematic | met on the schematic |
-| Mean analog supply current | at most 90 | 54.72 |  |  | uA | `supply_current` | schematic | met on the schematic |
-| Mean analog supply current, stretch | at most 60 | 54.72 |  |  | uA | `supply_current` | schematic | met on the schematic (stretch) |
-| Model SNDR near fs/10 | at least 52 | 58.88 | 59.04 | 58.37 | dB | `model` | schematic | met on the schematic |
-| Model SNDR near fs/10, stretch | at least 58 | 58.88 | 59.04 | 58.37 | dB | `model` | schematic | met on the schematic (stretch) |
+| Staircase at typical, worst of 8 codes after gain and offset | at most 1.5 | 0.726 (worst of 3 samples) |  |  | LSB | `staircase` | schematic | met on the schematic |
+| Staircase at every corner | at most 3 | 0.726 | 0 | 0.583 | LSB | `staircase` | schematic | met on the schematic |
+| Residue departure from its line over a 1.0 V span | at most 0.5 | 0.1491 | 0.1998 | 0.2795 | mV | `residue` | schematic | met on the schematic |
+| Comparator input noise to 100 MHz (estimate from .noise) | at most 150 | 109.9 | 103.4 | 126.9 | uV rms | `comparator_noise` | schematic | met on the schematic |
+| Code change with 20 mVpp, 1 MHz on avdd | at most 1 | 0 | 0 | 0 | LSB rms | `supply_ripple` | schematic | met on the schematic |
+| Mean analog supply current | at most 90 | 54.89 |  |  | uA | `supply_current` | schematic | met on the schematic |
+| Mean analog supply current, stretch | at most 60 | 54.89 |  |  | uA | `supply_current` | schematic | met on the schematic (stretch) |
+| Model SNDR near fs/10 | at least 52 | 58.96 | 59.14 | 58.47 | dB | `model` | schematic | met on the schematic |
+| Model SNDR near fs/10, stretch | at least 58 | 58.96 | 59.14 | 58.47 | dB | `model` | schematic | met on the schematic (stretch) |
 | Model against transistors on the staircase | at most 1 | 1 | 0 | 1 | LSB | `agreement` | schematic | met on the schematic |
 | Controller bench failures | at most 0 | 0 |  |  |  | `controller_bench` | RTL simulation | met |
 | Controller outputs unknown after reset | at most 0 | 0 |  |  |  | `controller_reset` | RTL simulation | met |
 | Controller routing violations | at most 0 | 0 |  |  |  | `controller_flow` | routed gate netlist | met |
 | Controller setup slack | at least 0 | 88.93 |  |  | ns | `controller_flow` | routed gate netlist | met |
 | Controller hold slack | at least 0 | 0.1117 |  |  | ns | `controller_flow` | routed gate netlist | met |
-| Later conversions at a different input | at most 3 | 0.464 | 0 | 0 | LSB | `staircase` | schematic | met on the schematic |
-| Margin from S to the next edge | at least 100 | 416.5 | 424.7 | 437.9 | ns | `staircase` | schematic | met on the schematic |
-| Preset start after the C2 reference switch closes | at least 0 | 0.788 | 1.239 | 0.5942 | ns | `staircase` | schematic | met on the schematic |
-| Strobe after the load pair's top plate opens | at least 0 | 0.2757 | 0.409 | 0.2125 | ns | `staircase` | schematic | met on the schematic |
-| Lowest summing node during a preset | at least 0.1 | 0.4109 | 0.3956 | 0.4273 | V | `staircase` | schematic | met on the schematic |
-| Comparator delay at the coarse crossing, in the converter | at most 10 | 9.559 | 9.565 | 9.132 | ns | `staircase` | schematic | met on the schematic |
-| Comparator delay at the fine crossing, in the converter | at most 50 | 12.38 | 12.22 | 12.98 | ns | `staircase` | schematic | met on the schematic |
-| Residue offset at vcm of later transfers | at least -5, at most 5 | 0.349 | 1.895 | -1.552 | mV | `residue` | schematic | met on the schematic |
+| Later conversions at a different input | at most 3 | 0.726 | 0 | 0.333 | LSB | `staircase` | schematic | met on the schematic |
+| Margin from S to the next edge | at least 100 | 417.1 | 427.5 | 435.8 | ns | `staircase` | schematic | met on the schematic |
+| Preset start after the C2 reference switch closes | at least 0 | 0.7876 | 1.239 | 0.5942 | ns | `staircase` | schematic | met on the schematic |
+| Strobe after the load pair's top plate opens | at least 0 | 0.2758 | 0.4098 | 0.2127 | ns | `staircase` | schematic | met on the schematic |
+| Lowest summing node during a preset | at least 0.1 | 0.4109 | 0.3956 | 0.4272 | V | `staircase` | schematic | met on the schematic |
+| Comparator delay at the coarse crossing, in the converter | at most 10 | 8.832 | 8.689 | 8.618 | ns | `staircase` | schematic | met on the schematic |
+| Comparator delay at the fine crossing, in the converter | at most 50 | 12.4 | 12.22 | 12.99 | ns | `staircase` | schematic | met on the schematic |
+| Residue offset at vcm of later transfers | at least -5, at most 5 | 0.148 | 1.719 | -1.651 | mV | `residue` | schematic | met on the schematic |
 | Over-range codes monotonic (1 when true) | at least 1 | 1 | 1 | 1 |  | `overrange` | schematic | met on the schematic |
 | Code at 0.390 V | at most 0 | 0 | 0 | 0 |  | `overrange` | schematic | met on the schematic |
 | Code at 1.410 V | at least 1023 | 1023 | 1023 | 1023 |  | `overrange` | schematic | met on the schematic |
 | Over-range transfers that stalled | at most 0 | 0 | 0 | 0 |  | `overrange` | schematic | met on the schematic |
 | C2/C1 of the worse pair, mismatch samples | at most 0.4 | 0.1224 (worst of 30 samples) |  |  | % | `core_ratio` | extracted | met |
 | Coarse ramp ceiling on the stage's load | at least 1.45 | 1.8 | 1.62 | 1.968 | V | `block_ramps` | schematic | met on the schematic |
-| Coarse ramp turn-on after e1 | at most 10 | 1.934 | 2.309 | 1.171 | ns | `block_ramps` | schematic | met on the schematic |
+| Coarse ramp turn-on after e1 | at most 10 | 1.934 | 2.309 | 1.172 | ns | `block_ramps` | schematic | met on the schematic |
 | Coarse ramp from e1 to 1.45 V | at most 150 | 111.3 | 129.6 | 93.68 | ns | `block_ramps` | schematic | met on the schematic |
-| Fine ramp current spread over 0.4 to 1.4 V | at most 3 | 1.675 | 2.635 | 1.258 | % | `block_ramps` | schematic | met on the schematic |
-| Comparator delay at the coarse slope, block bench | at most 10 | 8.675 | 8.86 | 8.37 | ns | `block_tdc_delay` | schematic | met on the schematic |
-| Comparator delay at the fine slope, block bench | at most 50 | 12.01 | 11.7 | 12.78 | ns | `block_tdc_delay` | schematic | met on the schematic |
-| Threshold comparator offset, mismatch samples | at most 3 | 2.525 (worst of 30 samples) |  |  | mV | `block_tdc_offset` | schematic | met on the schematic |
+| Fine ramp current spread over 0.4 to 1.4 V | at most 3 | 1.68 | 2.634 | 1.258 | % | `block_ramps` | schematic | met on the schematic |
+| Comparator delay at the coarse slope, block bench | at most 10 | 7.989 | 8.218 | 7.808 | ns | `block_tdc_delay` | schematic | met on the schematic |
+| Comparator delay at the fine slope, block bench | at most 50 | 12.03 | 11.7 | 12.78 | ns | `block_tdc_delay` | schematic | met on the schematic |
+| Threshold comparator offset, mismatch samples | at most 3 | 2.675 (worst of 30 samples) |  |  | mV | `block_tdc_offset` | schematic | met on the schematic |
 | Bit comparator offset, mismatch samples | at most 40 | 25.09 (worst of 30 samples) |  |  | mV | `block_bit_comparator` | schematic | met on the schematic |
-| Shorter preset one-shot | at least 20 | 39.41 | 51.72 | 36.49 | ns | `block_preset` | schematic | met on the schematic |
+| Shorter preset one-shot | at least 20 | 39.63 | 51.72 | 36.49 | ns | `block_preset` | schematic | met on the schematic |
 | Longer preset one-shot | at most 80 | 39.64 | 51.78 | 36.52 | ns | `block_preset` | schematic | met on the schematic |
-| Comparator input noise, own margin (estimate from .noise) | at most 135 | 109.7 | 103.3 | 126.6 | uV rms | `comparator_noise` | schematic | met on the schematic |
-| Mean analog supply current, own row | at most 60 | 54.72 |  |  | uA | `supply_current` | schematic | met on the schematic |
-| Model SNDR near fs/10, own row at the stretch figure | at least 58 | 58.88 | 59.04 | 58.37 | dB | `model` | schematic | met on the schematic |
-| Comparator input noise at 85 C and 1.62 V (estimate from .noise) | at most 150 | 133.6 | 137.5 | 131.1 | uV rms | `comparator_noise` | schematic | met on the schematic |
-| Coarse comparator delay, first transfer from power-up | at most 10 | 8.735 | 8.882 | 8.61 | ns | `comparator_wake` | schematic | met on the schematic |
-| Fine comparator delay, first transfer from power-up | at most 50 | 12.28 | 12.13 | 12.92 | ns | `comparator_wake` | schematic | met on the schematic |
-| Coarse comparator delay after a sleep | at most 10 | 9.395 | 9.324 | 8.926 | ns | `comparator_wake` | schematic | met on the schematic |
-| Fine comparator delay after a sleep | at most 50 | 12.26 | 12 | 12.9 | ns | `comparator_wake` | schematic | met on the schematic |
+| Comparator input noise, own margin (estimate from .noise) | at most 135 | 109.9 | 103.4 | 126.9 | uV rms | `comparator_noise` | schematic | met on the schematic |
+| Mean analog supply current, own row | at most 60 | 54.89 |  |  | uA | `supply_current` | schematic | met on the schematic |
+| Model SNDR near fs/10, own row at the stretch figure | at least 58 | 58.96 | 59.14 | 58.47 | dB | `model` | schematic | met on the schematic |
+| Comparator input noise at 85 C and 1.62 V (estimate from .noise) | at most 150 | 133.8 | 137.6 | 131.4 | uV rms | `comparator_noise` | schematic | met on the schematic |
+| Coarse comparator delay, first transfer from power-up | at most 10 | 8.573 | 8.603 | 8.491 | ns | `comparator_wake` | schematic | met on the schematic |
+| Fine comparator delay, first transfer from power-up | at most 50 | 12.3 | 12.19 | 12.91 | ns | `comparator_wake` | schematic | met on the schematic |
+| Coarse comparator delay after a sleep | at most 10 | 8.607 | 8.515 | 8.324 | ns | `comparator_wake` | schematic | met on the schematic |
+| Fine comparator delay after a sleep | at most 50 | 12.31 | 12.09 | 12.92 | ns | `comparator_wake` | schematic | met on the schematic |
 | Crossings read at the preset end after a wake-up | at most 0 | 0 | 0 | 0 |  | `comparator_wake` | schematic | met on the schematic |
 
 The drawn core is also checked alone on its extraction, with its own limits:
@@ -146,9 +146,9 @@ a long coherent record. Every corner has both records.
 
 | Corner | INL (LSB) | DNL (LSB) | SNDR (dB) | SNR (dB) | SFDR (dB) | ENOB (bits) | Input |
 |---|---|---|---|---|---|---|---|
-| tt | +0.52 / -0.38 | +0.10 / -0.40 | 58.8 | 59.6 | 67.5 | 9.48 | 9.991 kHz at -0.5 dBFS, 16384 points |
-| ss_cold | +0.52 / -0.36 | +0.12 / -0.44 | 59.0 | 59.8 | 67.4 | 9.50 | 9.991 kHz at -0.5 dBFS, 16384 points |
-| ff_hot | +0.54 / -0.43 | +0.12 / -0.42 | 58.3 | 59.1 | 67.0 | 9.39 | 9.991 kHz at -0.5 dBFS, 16384 points |
+| tt | +0.48 / -0.36 | +0.12 / -0.41 | 59.0 | 59.6 | 68.0 | 9.50 | 9.991 kHz at -0.5 dBFS, 16384 points |
+| ss_cold | +0.49 / -0.35 | +0.09 / -0.37 | 59.0 | 59.8 | 67.7 | 9.51 | 9.991 kHz at -0.5 dBFS, 16384 points |
+| ff_hot | +0.53 / -0.43 | +0.13 / -0.39 | 58.3 | 59.1 | 66.8 | 9.39 | 9.991 kHz at -0.5 dBFS, 16384 points |
 
 ![INL and DNL from the model](datasheet_linearity.png)
 
@@ -156,22 +156,22 @@ a long coherent record. Every corner has both records.
 
 ## Power and figure of merit
 
-Power is the mean avdd current of the `supply_current` bench times the supply, 98.49 uW. The
+Power is the mean avdd current of the `supply_current` bench times the supply, 98.79 uW. The
 clock input, the bias current into ibias and the controller's own supply are not included. We
 use the figure of merit of the thesis *A Comparator-Based Switched-Capacitor Pipelined
 Analog-to-Digital Converter* (section 6.3.1), P / (2 f_in 2^ENOB), with f_in at half the sampling rate.
-For this converter it is 1.38 pJ/step; at the prototype's 0.8 pJ/step our ENOB would allow 57.2 uW. The prototype column is the thesis' summary of its measured
+For this converter it is 1.36 pJ/step; at the prototype's 0.8 pJ/step our ENOB would allow 58 uW. The prototype column is the thesis' summary of its measured
 converter (section 6.3.4, table 6.1).
 
 | Figure | This converter | Thesis prototype |
 |---|---|---|
 | Sampling rate | 100 kS/s | 7.9 MS/s |
-| Power | 98.49 uW (avdd, 54.72 uA at 1.8 V, tt) | 2.5 mW |
-| SNDR | 58.8 dB (model, tt) | 52 dB |
-| ENOB | 9.48 bits (model, tt) | 8.6 bits |
-| Figure of merit | 1.38 pJ/step | 0.8 pJ/step |
-| INL | +0.52 / -0.38 LSB (model, tt) | +1.59 / -1.13 LSB |
-| DNL | +0.10 / -0.40 LSB (model, tt) | +0.33 / -0.28 LSB |
+| Power | 98.79 uW (avdd, 54.89 uA at 1.8 V, tt) | 2.5 mW |
+| SNDR | 59.0 dB (model, tt) | 52 dB |
+| ENOB | 9.50 bits (model, tt) | 8.6 bits |
+| Figure of merit | 1.36 pJ/step | 0.8 pJ/step |
+| INL | +0.48 / -0.36 LSB (model, tt) | +1.59 / -1.13 LSB |
+| DNL | +0.12 / -0.41 LSB (model, tt) | +0.33 / -0.28 LSB |
 
 ## Area
 
@@ -192,12 +192,12 @@ OFFSET_V). `make behavioural` runs its self-checking testbench.
 | Parameter | Default | Meaning | Result row, least to greatest |
 |---|---|---|---|
 | GAIN | 2.0 | stage gain, 1 + C2/C1 |  |
-| OFFSET_V | 0.0 | residue offset at vcm, added to every transfer | Residue offset at vcm of later transfers: -1.552 mV to 1.895 mV |
+| OFFSET_V | 0.0 | residue offset at vcm, added to every transfer | Residue offset at vcm of later transfers: -1.651 mV to 1.719 mV |
 | OVERSHOOT_V | 0.004 | fine overshoot at vout (fine slope times the comparator's fine delay) |  |
 | HI_OFFSET_V | 0.0 | offset of the upper bit comparator (the row gives the larger of the two in size) | Bit comparator offset, mismatch samples: 1.087 mV to 25.09 mV |
 | LO_OFFSET_V | 0.0 | offset of the lower bit comparator (the row gives the larger of the two in size) | Bit comparator offset, mismatch samples: 1.087 mV to 25.09 mV |
 | COARSE_CEILING_V | 1.45 | highest vout the coarse ramp reaches | Coarse ramp ceiling on the stage's load: 1.62 V to 1.968 V |
 | COARSE_V_PER_NS | 0.010 | coarse ramp slope |  |
 | PRESET_NS | 40.0 | preset one-shot width | Shorter preset one-shot: 36.49 ns to 51.72 ns |
-| EDGE_TO_S_NS | 480.0 | time from the transfer's clock edge to S, the clock period less the margin to the next edge | Margin from S to the next edge: 416.5 ns to 437.9 ns |
+| EDGE_TO_S_NS | 480.0 | time from the transfer's clock edge to S, the clock period less the margin to the next edge | Margin from S to the next edge: 417.1 ns to 435.8 ns |
 | STROBE_NS | 1.0 | bit-comparator strobe after S |  |
