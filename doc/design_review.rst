@@ -157,8 +157,11 @@ proposed for the comparator were then worked through the stage by hand before an
      - The command benches now run their decks one after another. Looser truncation and charge
        tolerances were tried bench by bench and each moved a figure of its bench (staircase
        ``strobe_after_open``, over-range stalls at ff_hot, one supply-ripple code), so every bench keeps
-       the sign-off's setting. The cost of a point, set by the logic's and drivers' device count, is
-       the cut that is left (design notes, Simulation).
+       the sign-off's setting. The agreement bench takes the staircase and model runs of the same
+       sign-off instead of simulating them again, which brought the clean-clone run to 332 CPU minutes
+       (55 minutes on 8 cores). Ten fewer devices in the logic and drivers left the time points
+       unchanged. The 200 minutes need half the points or half the cost of a point, which calls for a
+       sequencing circuit with fewer switching events a transfer (design notes, Simulation).
      - CPU by bench of the clean-clone run (design notes, Simulation); ``signoff_cpu_budget`` in the
        pending list
    * - The comparator's noise missed 150 uV at three crossed corners (165 uV at sf_hot), and the
