@@ -31,16 +31,16 @@ coarse_ceiling          at least 1.45 V    1.62           1.611          1.98   
 coarse_turn_on          at most 10 ns      2.307          1.97           1.17    1.224   1.835  4.615   2.379  1.242          met on the schematic fs_cold
 coarse_rise             at most 150 ns     93.04          85.52          81.57   109.5   96.47  99.12   93.36  94.02          met on the schematic sf_cold
 fine_current_variation  at most 3 %        2.065          2.238          1.426   2.578   2.357  2.601   2.631  1.782          met on the schematic fs_hot
-coarse_delay            at most 10 ns      7.849          7.854          7.055   7.086   7.521  8.084   8.825  7.962          met on the schematic fs_hot
+coarse_delay            at most 10 ns      7.846          7.855          7.055   7.086   7.533  8.084   8.825  7.962          met on the schematic fs_hot
 fine_delay              at most 50 ns      11.79          12.34          11.41   10.63   11.96  12.21   13.55  12.68          met on the schematic fs_hot
 tdc_offset              at most 3 mV       0.0249         0.0758         0.025   0.025   0.025  0.025   0.3228 0.075          met on the schematic fs_hot
 bit_offset              at most 40 mV      9.111          5.117          2.886   13.1    5.103  5.103   5.108  2.906          met on the schematic sf_cold
-preset_width_low        at least 20 ns     51.72          45.12          27.86   44.34   55     41.89   50.22  36.49          met on the schematic ff_cold
-preset_width_high       at most 80 ns      51.78          46.12          27.89   44.42   55.07  41.91   50.74  36.52          met on the schematic sf_hot
+preset_width_low        at least 20 ns     51.72          46.12          27.86   44.33   55     41.89   50.74  36.49          met on the schematic ff_cold
+preset_width_high       at most 80 ns      51.78          46.16          27.89   44.42   55.08  41.91   50.77  36.52          met on the schematic sf_hot
 comparator_noise        at most 150 uV rms 104.5          131.4          99.78   102.5   133.1  103.1   146.4  125.8          met on the schematic fs_hot
-wake_first_coarse_delay at most 10 ns      9.473          8.73           8.504   7.586   8.121  8.882   9.348  8.531          met on the schematic ss_cold_low_rc
-wake_coarse_delay       at most 10 ns      9.381          8.484          8.502   7.666   7.92   8.705   9.152  8.251          met on the schematic ss_cold_low_rc
-wake_fine_delay         at most 50 ns      11.67          12.32          11.39   10.66   12     12.33   13.84  12.86          met on the schematic fs_hot
+wake_first_coarse_delay at most 10 ns      9.468          8.741          8.507   7.601   8.121  8.882   9.351  8.531          met on the schematic ss_cold_low_rc
+wake_coarse_delay       at most 10 ns      9.385          8.492          8.503   7.669   7.928  8.709   9.144  8.25           met on the schematic ss_cold_low_rc
+wake_fine_delay         at most 50 ns      11.7           12.33          11.38   10.6    11.97  12.32   13.87  12.89          met on the schematic fs_hot
 wake_false_crossings    at most 0          0              0              0       0       0      0       0      0              met on the schematic ss_cold_low_rc
 ======================= ================== ============== ============== ======= ======= ====== ======= ====== ============== ==================== ==============
 
@@ -90,9 +90,9 @@ block_tdc_delay
 ============================= ============== ============== ======= ======= ====== ======= ====== ==============
 Figure                        ss_cold_low_rc ff_hot_low_vdd ff_cold sf_cold sf_hot fs_cold fs_hot ff_hot_high_rc
 ============================= ============== ============== ======= ======= ====== ======= ====== ==============
-coarse_delay_ns               7.849          7.854          7.055   7.086   7.521  8.084   8.825  7.962
+coarse_delay_ns               7.846          7.855          7.055   7.086   7.533  8.084   8.825  7.962
 fine_delay_ns                 11.79          12.34          11.41   10.63   11.96  12.21   13.55  12.68
-coarse_summing_slope_v_per_us 2.744          2.852          2.529   2.789   3.132  2.842   3.068  3.056
+coarse_summing_slope_v_per_us 2.742          2.852          2.529   2.789   3.129  2.842   3.067  3.056
 fine_summing_slope_v_per_us   0.1469         0.147          0.1407  0.1508  0.1557 0.1536  0.1553 0.1592
 coarse_crossing_vout_v        0.8922         0.8838         0.884   0.8921  0.8921 0.8858  0.8856 0.8845
 fine_crossing_vout_v          0.9008         0.897          0.9006  0.9016  0.9002 0.8981  0.8966 0.8994
@@ -115,11 +115,11 @@ block_preset
 =================== ============== ============== ======= ======= ====== ======= ====== ==============
 Figure              ss_cold_low_rc ff_hot_low_vdd ff_cold sf_cold sf_hot fs_cold fs_hot ff_hot_high_rc
 =================== ============== ============== ======= ======= ====== ======= ====== ==============
-preset_width_a_ns   51.78          45.12          27.86   44.42   55.07  41.91   50.22  36.49
-preset_width_b_ns   51.72          46.12          27.89   44.34   55     41.89   50.74  36.52
-preset_start_ns     0.3965         0.3072         0.194   0.2936  0.3129 0.386   0.4022 0.2329
-preset_width_min_ns 51.72          45.12          27.86   44.34   55     41.89   50.22  36.49
-preset_width_max_ns 51.78          46.12          27.89   44.42   55.07  41.91   50.74  36.52
+preset_width_a_ns   51.78          46.16          27.86   44.42   55.08  41.91   50.77  36.49
+preset_width_b_ns   51.72          46.12          27.89   44.33   55     41.89   50.74  36.52
+preset_start_ns     0.3965         0.3089         0.1939  0.2935  0.313  0.386   0.4014 0.2332
+preset_width_min_ns 51.72          46.12          27.86   44.33   55     41.89   50.74  36.49
+preset_width_max_ns 51.78          46.16          27.89   44.42   55.08  41.91   50.77  36.52
 =================== ============== ============== ======= ======= ====== ======= ====== ==============
 
 comparator_noise
@@ -139,13 +139,13 @@ comparator_wake
 ===================== ============== ============== ======= ======== ======== ======= ======= ==============
 Figure                ss_cold_low_rc ff_hot_low_vdd ff_cold sf_cold  sf_hot   fs_cold fs_hot  ff_hot_high_rc
 ===================== ============== ============== ======= ======== ======== ======= ======= ==============
-crossing_latch_peak   0.003126       0.003773       0.01598 0.001153 0.008568 0.0304  0.07001 0.1929
-first_coarse_delay_ns 9.473          8.73           8.504   7.586    8.121    8.882   9.348   8.531
-first_fine_delay_ns   11.78          12.36          11.35   10.67    12.01    12.33   13.9    12.9
-slept_ns              464.6          432.2          498.5   503.5    424.1    442.1   376.1   411
-preset_ns             50.78          44.98          27.43   43.7     53.99    40.78   49.18   35.84
-wake_to_preset_end_ns 50.42          44.77          27.25   43.4     53.72    40.48   48.89   35.66
+crossing_latch_peak   0.00345        0.004096       0.01728 0.001396 0.008828 0.03076 0.07124 0.1913
+first_coarse_delay_ns 9.468          8.741          8.507   7.601    8.121    8.882   9.351   8.531
+first_fine_delay_ns   11.79          12.37          11.34   10.73    12.04    12.33   13.9    12.85
+slept_ns              468            434.1          500.1   505.8    426.5    444.6   378.5   412.6
+preset_ns             50.78          44.98          27.43   43.7     53.99    40.77   49.18   35.84
+wake_to_preset_end_ns 50.42          44.77          27.25   43.41    53.72    40.48   48.89   35.66
 false_crossings       0              0              0       0        0        0       0       0
-wake_coarse_delay_ns  9.381          8.484          8.502   7.666    7.92     8.705   9.152   8.251
-wake_fine_delay_ns    11.67          12.32          11.39   10.66    12       12.33   13.84   12.86
+wake_coarse_delay_ns  9.385          8.492          8.503   7.669    7.928    8.709   9.144   8.25
+wake_fine_delay_ns    11.7           12.33          11.38   10.6     11.97    12.32   13.87   12.89
 ===================== ============== ============== ======= ======== ======== ======= ======= ==============
