@@ -1020,5 +1020,8 @@ comparator's reference nodes at 0 V, meets every row at every corner (coarse del
 at ss_cold_low_rc), and no crossing latch is set by a wake-up, also at ff_cold, whose preset of 27.4 ns
 is the shortest. The coarse delay of a transfer after a sleep reads 10.19 ns at ss_cold_low_rc against
 our own 10 ns, 0.56 ns longer than its first transfer, while the other seven corners read 8.5 to
-9.5 ns. That case is in the pending list; no change was tried on it yet. Every other block row is met
-at every crossed corner. The record beside these notes is from that run (schematic core and blocks).
+9.5 ns. Every other block row is met at every crossed corner. With 2 pF on pbleed (Comparators,
+"Wake-up at ss_cold_low_rc") and the fewer-device drivers (Simulation), the full ``make crossed`` run
+of the design at 6ae9111 meets every row at every corner: 7.67 to 9.39 ns after a sleep and 7.60 to
+9.47 ns in the first transfer, worst at ss_cold_low_rc, with the noise at most 146.4 uV at fs_hot.
+The record beside these notes is from that run (schematic core and blocks).
