@@ -378,7 +378,11 @@ fewer-device drivers and the 2 pF on pbleed (Comparators), took 19,786 s of user
 time, 332 CPU minutes, in 55 minutes of wall time, and signed off both configurations. The CPU of each
 bench is summed over its processes, sampled every 3 s from ``/proc`` as before (326 of the 332 minutes
 accounted for). The agreement bench's Python ran in the clone's root folder, where all Python
-processes together took 1.2 minutes.
+processes together took 1.2 minutes. A second clean-clone run of the same design with documents
+changed only (c9bf837) gave the same datasheet and figures but took 22,607 s of user and 160 s of
+system time, 379 CPU minutes, in 64 minutes, with every bench 10 to 20 % dearer (staircase 151,
+supply ripple 82, residue 39, over-range 33, the planted model fault 22 and model 18 minutes), so
+the machine's speed moves the CPU figure by about that much from run to run.
 
 ======================  ====  ======================  ======================
 Bench                   Runs  a79cb6c (clean clone)   6ae9111 (clean clone)

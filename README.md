@@ -181,8 +181,8 @@ numpy, which `.ci/run` installs. `make datasheet` and `make plots` also need mat
 | `make crossed` | runs the block benches at eight crossed corners (`corners/crossed.toml`, outside CI) and writes the record in `doc/crossed_corners.rst` |
 
 One conversion takes about 150 to 210 s of CPU (Gear trtol 0.5 with the KLU solver, extracted core).
-The clean-clone run of `.ci/run` of 6ae9111 took 55 minutes on 8 cores and 332 CPU minutes, against
-the 200 we aim at: the staircase's six runs of eight conversions take 131 CPU minutes, the
+The clean-clone run of `.ci/run` of 6ae9111 took 55 minutes on 8 cores and 332 CPU minutes (a second
+run of the same design took 379, with the same figures), against the 200 we aim at: the staircase's six runs of eight conversions take 131 CPU minutes, the
 supply-ripple bench 71, the residue bench 36 and the over-range bench 29. The design notes
 (Simulation) give the profile and the CPU by bench, and the overrun is in `signoff/pending`.
 
