@@ -48,10 +48,9 @@ xcmp sum vcm vth cmp ibcmp avdd 0 avdd 0 avdd 0 tdc_comparator
 xlogic cmp 0 0 avdd avdd avdd 0 avdd 0 avdd preset e1 e2 top_a top_b ptr_a strobe status awake awake_b
 + avdd 0 cbsc_logic
 
-* The output is the second stage's differential output (stage2_p, stage2_m), the last node that stays
-* linear at the balance point. It counts the second stage's own noise above the preamp's pole, so the
-* figure is higher than one read at the preamp alone. The noise is referred to the comparator's input
-* node (sum) by the AC transfer from the reference to that node.
+* The output is the third stage's output (stage3), the comparator's last analog node, which is linear
+* at the balance point, so the noise of every stage counts. The noise is referred to the comparator's
+* input node (sum) by the AC transfer from the reference to that node.
 .control
 * balance point by secant and bisection steps on operating points
 * A DC sweep through the logic's latches needed gmin stepping at every point, six minutes at tt. Each
@@ -107,7 +106,7 @@ echo "balance point $&balance V"
 * noise at the balance point, referred from the reference to the summing node
 if balance gt 0
   alter vsum_src dc = balance
-  noise v(xcmp.stage2_p, xcmp.stage2_m) vref_src dec 20 1k 100meg
+  noise v(xcmp.stage3) vref_src dec 20 1k 100meg
   let source_noise_uv = 1e6 * inoise_total
   set noise_plot = $curplot
   ac dec 20 1k 100meg
