@@ -124,12 +124,14 @@ let fine_slope_v_per_us = 1.0 / (crossings[10] - crossings[0]) * 1e-6
 let fine_slope_min = vecmin(slopes)
 let fine_slope_max = vecmax(slopes)
 let fine_slope_variation_pct = 100 * (fine_slope_max - fine_slope_min) / fine_slope_v_per_us
-let t_14 = crossings[0]
 let t_09f = crossings[5]
-meas tran if_14 find i(vam_fine) at=$&t_14
 meas tran if_09 find i(vam_fine) at=$&t_09f
-let fine_target = 0.98 * if_14
-meas tran t_fon when i(vam_fine)=$&fine_target rise=1
+* The turn-on target is the current at 1.3 V, because vout can start just above 1.4 V (fs_hot),
+* while the fine source is still turning on.
+let t_13 = crossings[1]
+meas tran if_13 find i(vam_fine) at=$&t_13
+let fine_target = 0.98 * if_13
+meas tran t_fon when i(vam_fine)=$&fine_target rise=1 from=$&t_e2
 let fine_current_ua = 1e6 * if_09
 let fine_turn_on_ns = 1e9 * (t_fon - t_e2)
 echo "fine_slope_v_per_us = $&fine_slope_v_per_us"

@@ -483,8 +483,10 @@ Comparators
 **Noise margin.** Each input device makes about 1.1e-23 A2/Hz at 20 uA and 85 C, so the pair alone
 gives about 108 uV at ff_hot. The input devices were widened and shortened (42 um2 kept) and the tail
 runs at 40 uA. Read at the second stage's output, which also counts that stage's noise above the
-preamp's pole, the comparator gives 128 uV at ff_hot (comparator_noise bench): inside the 150 uV
-row, above the 120 uV we had budgeted.
+preamp's pole, the comparator gave 128 uV at ff_hot (comparator_noise bench): inside the 150 uV
+row, above the 120 uV we had budgeted. The bench now reads the third stage's output, which counts
+every stage (*Third-stage noise at 85 C and 1.62 V*, below); the noise figures of the entries before
+that one were read at the second stage.
 
 **Offset from the output inverter.** An inverter threshold gave up to 1.3 mV of offset at ff_hot. A
 copy of the mirror device with a 2 uA pull-down now trips at the balance point.
@@ -716,6 +718,60 @@ The capacitor on pbleed draws its own mismatch value ahead of the devices below 
 a new draw: the worst is 2.68 mV (sample 26) and the sigma 1.15 mV. A capacitor leaves the DC sweep
 unchanged.
 
+**Third-stage noise at 85 C and 1.62 V.** The noise bench read the second stage's differential output
+and so left out the third stage (xm11 to xm14), which is linear at the balance point. Read at stage3,
+the comparator gave 152.1 uV (tt) and 160.7 uV (ss) at 85 C and 1.62 V against 150 uV, and 214 uV at
+fs_hot (``comparator_noise``, schematic). A split by device at ss, 1.62 V and 85 C put 27 % of the
+noise power in the third stage and 19 % in the second. The cause was the second stage's headroom. At
+1.62 V the path from avdd through the tail mirror, xm7 and the diode xm9 (about 1.0 V at 0.6 V of
+overdrive) left xm7 and xm8 only 0.08 to 0.14 V at 85 C (tt, ss, ff and fs_hot), at or past the edge
+of triode, with an intrinsic gain of 1 to 4. The second stage then gained 1.8 (ss) instead of 3.1 (tt
+at 27 C), and the third stage's noise, divided by a gain that also falls above 30 MHz, counted.
+
+Four changes were tried with the ``comparator_noise`` deck run by ngspice directly at the six points
+and at fs_hot (schematic comparator; the direct runs read within 0.4 uV of ``signoff sim``):
+
+======================================================  ======  ======  =======  ===========
+Comparator                                              tt      ff_hot  ss, 85C  fs_hot
+======================================================  ======  ======  =======  ===========
+as built, read at stage3                                114.7   132.1   160.6    214.2
+third stage at 4 uA a side (xmb5 at 4 units, xm16 at 2)  119.9   136.1   154.0    not run
+the same with xm15 halved instead of xm16 doubled       112.7   130.1   154.1    192.7
+second-stage bleeds of 2 uA from ib, diodes w=0.84 l=4  119.0   136.1   151.2    not run
+bleeds at 14 uA, diodes at 11 uA (w=4.77, l=1.5)        114.9   132.1   142.0    146.3
+======================================================  ======  ======  =======  ===========
+
+A third stage at 4 uA lifted tt, because xm16's gate sits on ib and its drain on the level node,
+which swings with the comparator's whole gain, so twice its device fed twice as much of that node
+back into the tail. The second-stage bleeds restored the stage's gain (3.6 at ss, 85 C) but added
+their own noise. Moving current from the first-stage diodes to the bleeds, with the diodes' W/L raised
+to keep their gm, lowers the diodes' overdrive and lifts stage1 by about 0.1 V, enough for xm7 and xm8
+to stay saturated (intrinsic gain 11 at ss, 85 C), and the second stage then gains 3.0 there. It slowed the coarse delay to 10.0 ns at ss_cold
+(``block_tdc_delay``, extracted core), however: the preset cuts off one side of the pair, its bleed
+pulled that stage1 node to avdd, and the node had to slew back down before the crossing, which took
+4.9 ns of the 8.3 ns delay at ss_cold even before the change. Diodes of the former W/L at l=1 (w=2.5)
+gave 144.8 uV at ss, 85 C with the bleeds at 11 uA, but the offset over 30 samples reached 3.375 mV
+against 3 mV (``block_tdc_offset``, schematic).
+
+The comparator now has the 14 uA bleeds with diodes of w=4.8, l=1.5, and two anti-parallel low-Vt
+PMOS diodes (w=2, l=0.5) between stage1_p and stage1_m. They hold the two nodes within 0.6 to 0.9 V of
+each other, so the cut-off side stays 0.2 V below avdd, and carry no current at the balance point. An
+NMOS pair in their place clamped weakly at ff_hot, where its source sits near 1.1 V. The comparator
+reads 115.1, 108.8 and 132.4 uV (tt, ss_cold, ff_hot) and 139.6, 142.6 and 137.0 uV at 85 C and
+1.62 V (tt, ss, ff) (``comparator_noise``, schematic). The coarse delay is 7.2, 7.6 and 7.2 ns against
+8.0, 8.2 and 7.8 ns before, and the fine delay 12.0, 11.7 and 12.9 ns (``block_tdc_delay``, extracted
+core). After a wake-up the coarse delay is at most 8.25 ns (``comparator_wake``, ss_cold). The clamps
+draw their own mismatch values ahead of the later devices, so the offset samples are a new draw: the
+worst is 2.225 mV (sample 24) and the sigma 0.93 mV (``block_tdc_offset``, schematic). Bleeds of 15 and
+16 uA with clamps read 144.5 and 144.0 uV at fs_hot, but 15 uA took the coarse delay after a sleep to
+9.70 ns at sf_cold (crossed corners) and 16 uA the block coarse delay to 8.58 ns at ss_cold, so the
+bleeds stay at 14 uA. One conversion of 0.8448 V from reset reads 455, 457 and 453
+(tt, ss_cold, ff_hot) under both Gear trtol 0.5 and 0.25 with KLU (``signoff sim`` of the
+one-conversion deck, extracted core), against 455, 457 and 454 before. At the eight crossed corners
+the noise reads 103.7 to 146.9 uV, worst at fs_hot, and the coarse delay after a sleep at most 8.72 ns
+(ss_cold_low_rc) against 9.39 ns before, with every block row met (``make crossed``, schematic). The
+supply current at tt reads 54.30 uA (``supply_current``).
+
 **Bit comparator kickback.** A fast tail kicked about 3 fC into the 10 kOhm reference and decided
 wrongly by tens of mV; a weak tail fixed it. An SR latch whose NAND gates loaded the latch nodes
 unequally made the offset depend on the previous decision; equal inverters in front of a NOR latch
@@ -855,6 +911,13 @@ was pulled from avdd to vb (about 0.87 V) through one NMOS, whose drive ran out 
 0.9 V and its body at ground, so the gate crept down over 120 ns. A PMOS driven by the inverted enable
 now sits beside it, which makes the turn-on 0.8 to 1.7 ns at every corner run, and the time to
 1.45 V 152 ns at fs_hot. The turn-on is now a row of our own at 10 ns.
+
+**Fine turn-on at fs_hot.** With the clamped comparator, the crossed run read a fine turn-on of
+-494.8 ns at fs_hot (``block_ramps``, schematic). There the coarse ramp stops at 1.602 V and A's top
+plate closing onto vcm leaves vout just above 1.4 V, which it crossed 2 ns after the fine enable, so
+the turn-on target, 98 % of the current at that crossing, was about zero and the first point of the
+run met it. The target is now the current at the 1.3 V crossing, searched from the enable. The bench's
+rows do not use this figure.
 
 **Mismatch draws.** signoff runs each mismatch sample with the kit's ``MC_MM_SWITCH`` on and the
 sample's number as the seed. The kit draws one threshold shift for each device instance, scaled by
@@ -1027,5 +1090,7 @@ our own 10 ns, 0.56 ns longer than its first transfer, while the other seven cor
 9.5 ns. Every other block row is met at every crossed corner. With 2 pF on pbleed (Comparators,
 "Wake-up at ss_cold_low_rc") and the fewer-device drivers (Simulation), the full ``make crossed`` run
 of the design at 6ae9111 meets every row at every corner: 7.67 to 9.39 ns after a sleep and 7.60 to
-9.47 ns in the first transfer, worst at ss_cold_low_rc, with the noise at most 146.4 uV at fs_hot.
-The record beside these notes is from that run (schematic core and blocks).
+9.47 ns in the first transfer, worst at ss_cold_low_rc, with the noise at most 146.4 uV at fs_hot
+(read at the second stage). The record beside these notes is from the full run of the comparator with
+the 14 uA bleeds and the stage1 clamps (*Third-stage noise at 85 C and 1.62 V*, Comparators), with the
+noise read at the third stage (schematic core and blocks).

@@ -210,7 +210,7 @@ proposed for the comparator were then worked through the stage by hand before an
    * - The select switch out of the path alone would leave ff_hot near 141 uV.
      - margin
      - A 50 uA tail, 2 pF on ib (the tail's noise moves the pair's source and the floating summing
-       node follows it) and bleed sources at 11 uA a side, paid for by the power-down.
+       node follows it) and bleed sources at 14 uA a side, paid for by the power-down.
      - ``comparator_noise``, ``supply_current``
    * - At S the released input device takes charge from its floating summing node and moves vout,
        which the load pair samples.
@@ -218,3 +218,8 @@ proposed for the comparator were then worked through the stage by hand before an
      - The offset is the same on every transfer (4.7 to 4.8 mV with vth at 0.902 V), so vth is
        re-centred to 0.9004 V. The residue offsets are then within 1.9 mV at every corner.
      - ``residue`` in both directions; ``residue_later_offset``
+   * - The noise bench read the second stage and missed the third, which gave 161 uV at ss, 85 C and
+       1.62 V.
+     - margin
+     - Bleeds of 14 uA keep the second stage saturated, and clamps on stage1 keep the delay.
+     - ``comparator_noise`` read at stage3

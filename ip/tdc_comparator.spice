@@ -41,13 +41,20 @@ xm1b stage1_p in_b tail_b avss sky130_fd_pr__nfet_01v8 w=140 l=0.3 nf=4 ad=20.3 
 xm2b stage1_m inm tail_b avss sky130_fd_pr__nfet_01v8 w=140 l=0.3 nf=4 ad=20.3 as=30.45 pd=142.32 ps=213.48  $ matched to xm1b
 * Plain diode loads, without the cross-coupled pair: its gain put a lagging Miller term on xm1's Cgd,
 * which peaked the floating summing node near 50 MHz.
-* Regular-Vt bleed sources carry 11 of each side's 25 uA, so the diodes run at 14 uA and the stage
-* gains about 7. Regular Vt matches 2.4 times better than low Vt for the area. While the comparator
-* is down the bleeds pull stage1 to avdd and carry no current.
-xm3 stage1_p stage1_p avdd avdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 14 uA
-xm4 stage1_m stage1_m avdd avdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ matched to xm3
-xm5 stage1_p pbleed avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 m=11 mult=11 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 11 uA, 176 um2
-xm6 stage1_m pbleed avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 m=11 mult=11 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched to xm5
+* Regular-Vt bleed sources carry 14 of each side's 25 uA, so the diodes run at 11 uA and the stage
+* gains about 9. The diodes' low overdrive holds stage1 high enough for xm7 and xm8 to stay saturated
+* at 1.62 V and 85 C, so the second stage keeps its gain there and the third stage's noise stays small.
+* Regular Vt matches 2.4 times better than low Vt for the area. While the comparator is down the bleeds
+* pull stage1 to avdd and carry no current.
+xm3 stage1_p stage1_p avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1.5 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18  $ 11 uA, 0.39 V overdrive at tt
+xm4 stage1_m stage1_m avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=1.5 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18  $ matched to xm3
+xm5 stage1_p pbleed avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 m=14 mult=14 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 14 uA, 224 um2
+xm6 stage1_m pbleed avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 m=14 mult=14 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched to xm5
+* The preset drives one side of the pair off, and its bleed would pull that stage1 node to avdd, to be
+* slewed back before each crossing. Anti-parallel diodes between the two nodes hold them within 0.6 to
+* 0.9 V of each other, and carry no current at the balance point.
+xcl1 stage1_m stage1_m stage1_p avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ conducts from stage1_p
+xcl2 stage1_p stage1_p stage1_m avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ conducts from stage1_m
 
 * second stage
 xm7 stage2_p stage1_p tail2 tail2 sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 6 uA, weak inversion
