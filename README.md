@@ -26,7 +26,8 @@ nine charge transfers, alternating between the pairs. In each transfer a 40 ns p
 the coarse ramp charges it until the comparator sees the summing node cross vth, and the fine ramp
 brings it back until the second crossing (S), which opens the load pair's top plate. The controller
 forms D = 1024 + sum(dk * 2^(10-k)) from the ten digits and presents code = D >> 1 at clock 0 of the
-next conversion.
+next conversion. Discard the first conversion after power-up, because the ramps' bias capacitors are
+still charging during its transfers and at the slow corner its code is wrong.
 
 Each summing node drives its own input device of the threshold comparator, and the comparator's
 50 uA tail is steered to the pair whose crossing comes next, so no switch sits between a summing node
