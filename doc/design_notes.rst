@@ -384,24 +384,24 @@ system time, 379 CPU minutes, in 64 minutes, with every bench 10 to 20 % dearer 
 supply ripple 82, residue 39, over-range 33, the planted model fault 22 and model 18 minutes), so
 the machine's speed moves the CPU figure by about that much from run to run.
 
-======================  ====  ======================  ======================
-Bench                   Runs  a79cb6c (clean clone)   6ae9111 (clean clone)
-======================  ====  ======================  ======================
-staircase               6     141 min                 131 min
-agreement               3     90 min                  under 1.2 min
-supply_ripple           3     83 min                  71 min
-residue                 3     38 min                  36 min
-overrange               3     33 min                  29 min
-fault_circuit_model     3     18 min                  18 min
-model                   3     17 min                  15 min
-block_tdc_offset        31    7.5 min                 6.3 min
-supply_current          1     6.2 min                 5.5 min
-controller_flow         1     5.6 min                 5.0 min
-block_bit_comparator    31    5.3 min                 4.9 min
-comparator_wake         3     2.4 min                 2.0 min
-every other bench             under 3 min             under 1 min
-whole run                     457 min, 72 min wall    332 min, 55 min wall
-======================  ====  ======================  ======================
+======================  ====  ======================  ======================  ======================
+Bench                   Runs  a79cb6c (clean clone)   6ae9111 (clean clone)   23cf272 (clean clone)
+======================  ====  ======================  ======================  ======================
+staircase               6     141 min                 131 min                 93 min
+agreement               3     90 min                  under 1.2 min           under 1.0 min
+supply_ripple           3     83 min                  71 min                  52 min
+residue                 3     38 min                  36 min                  25 min
+overrange               3     33 min                  29 min                  22 min
+fault_circuit_model     3     18 min                  18 min                  13 min
+model                   3     17 min                  15 min                  11 min
+block_tdc_offset        31    7.5 min                 6.3 min                 3.3 min
+supply_current          1     6.2 min                 5.5 min                 4.3 min
+controller_flow         1     5.6 min                 5.0 min                 3.2 min
+block_bit_comparator    31    5.3 min                 4.9 min                 2.7 min
+comparator_wake         3     2.4 min                 2.0 min                 1.0 min
+every other bench             under 3 min             under 1 min             under 1 min
+whole run                     457 min, 72 min wall    332 min, 55 min wall    239 min, 41 min wall
+======================  ====  ======================  ======================  ======================
 
 Apart from the agreement bench, each bench took 5 to 15 % less CPU, which is within the load's noise
 on the cost of a conversion (above); the time points a conversion did not fall. The same conversions
@@ -415,6 +415,16 @@ and drivers that kept the plate order, the latch hardening and the residue saved
 device count; no further such cut was found.
 What is left is a different sequencing circuit with fewer separate switching events a transfer,
 which is a redesign of the logic and not a change of sizes.
+
+The clean-clone run of 23cf272, with the comparator's 14 uA bleeds and stage1 clamps (Comparators),
+took 14,188 s of user and 130 s of system time, 239 CPU minutes, in 41 minutes on 8 cores, and signed
+off both configurations (column above, 235 of the 239 minutes accounted for by the same sampling). The
+design did not make it cheaper. One conversion each of 0.8448 V and 1.3448 V at tt took 13,298 and
+13,614 time points with the clamped comparator and 13,310 and 13,496 with the former one, and 84.0 and
+83.7 s against 87.7 and 79.3 s of analysis, run side by side on this machine after the sign-off
+(``signoff sim`` of the one-conversion deck with ``rusage all``, extracted core). The same
+conversions took 140 to 214 s of analysis in *Fewer devices in the logic and drivers* (above), with
+about as many time points, so the fall from 332 minutes is the machine's speed and load.
 
 Stage
 -----
@@ -770,7 +780,9 @@ bleeds stay at 14 uA. One conversion of 0.8448 V from reset reads 455, 457 and 4
 one-conversion deck, extracted core), against 455, 457 and 454 before. At the eight crossed corners
 the noise reads 103.7 to 146.9 uV, worst at fs_hot, and the coarse delay after a sleep at most 8.72 ns
 (ss_cold_low_rc) against 9.39 ns before, with every block row met (``make crossed``, schematic). The
-supply current at tt reads 54.30 uA (``supply_current``).
+supply current at tt reads 54.30 uA (``supply_current``). In the clean-clone sign-off run of 23cf272
+the converter's coarse delay reads 7.79, 8.34 and 7.33 ns (``staircase``, extracted core) against 8.83,
+8.69 and 8.62 ns before, the residue departs from its line by at most 0.26 mV, and every row is met.
 
 **Bit comparator kickback.** A fast tail kicked about 3 fC into the 10 kOhm reference and decided
 wrongly by tens of mV; a weak tail fixed it. An SR latch whose NAND gates loaded the latch nodes

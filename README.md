@@ -40,7 +40,7 @@ end, and it wakes a whole clock before pair A samples.
 
 ## Results
 
-Every figure comes from the clean-clone run of `.ci/run` of the design at 6ae9111 (`signoff run
+Every figure comes from the clean-clone run of `.ci/run` of the design at 23cf272 (`signoff run
 signoff/cbsc_adc.toml`, on the bench named), and the model's long records from that run's measurement
 sets (`make model-records`); later commits change documents only. The
 converter and block benches simulate the extracted
@@ -50,57 +50,57 @@ run schematic, because not every block is drawn. Rows marked missed are in `sign
 <!-- results: written by doc/datasheet.py (make datasheet) -->
 | Row | Limit | Result | Bench | Status |
 |---|---|---|---|---|
-| Staircase at typical, worst of 8 codes after gain and offset | at most 1.5 LSB | 0.726 LSB, worst of 3 samples (tt) | `staircase` | met on the schematic |
-| Staircase at every corner | at most 3 LSB | 0.726 (tt), 0 (ss_cold), 0.583 (ff_hot) LSB | `staircase` | met on the schematic |
-| Residue departure from its line over a 1.0 V span | at most 0.5 mV | 0.1491 (tt), 0.1998 (ss_cold), 0.2795 (ff_hot) mV | `residue` | met on the schematic |
-| Comparator input noise to 100 MHz (estimate from .noise) | at most 150 uV rms | 109.9 (tt), 103.4 (ss_cold), 126.9 (ff_hot) uV rms | `comparator_noise` | met on the schematic |
+| Staircase at typical, worst of 8 codes after gain and offset | at most 1.5 LSB | 0.607 LSB, worst of 3 samples (tt) | `staircase` | met on the schematic |
+| Staircase at every corner | at most 3 LSB | 0 (tt), 0 (ss_cold), 0.464 (ff_hot) LSB | `staircase` | met on the schematic |
+| Residue departure from its line over a 1.0 V span | at most 0.5 mV | 0.1785 (tt), 0.2013 (ss_cold), 0.2577 (ff_hot) mV | `residue` | met on the schematic |
+| Comparator input noise to 100 MHz (estimate from .noise) | at most 150 uV rms | 115.1 (tt), 108.8 (ss_cold), 132.4 (ff_hot) uV rms | `comparator_noise` | met on the schematic |
 | Code change with 20 mVpp, 1 MHz on avdd | at most 1 LSB rms | 0 (tt), 0 (ss_cold), 0 (ff_hot) LSB rms | `supply_ripple` | met on the schematic |
-| Mean analog supply current | at most 90 uA | 54.89 (tt) uA | `supply_current` | met on the schematic |
-| Mean analog supply current, stretch | at most 60 uA | 54.89 (tt) uA | `supply_current` | met on the schematic (stretch) |
-| Model SNDR near fs/10 | at least 52 dB | 58.96 (tt), 59.14 (ss_cold), 58.47 (ff_hot) dB | `model` | met on the schematic |
-| Model SNDR near fs/10, stretch | at least 58 dB | 58.96 (tt), 59.14 (ss_cold), 58.47 (ff_hot) dB | `model` | met on the schematic (stretch) |
+| Mean analog supply current | at most 90 uA | 54.3 (tt) uA | `supply_current` | met on the schematic |
+| Mean analog supply current, stretch | at most 60 uA | 54.3 (tt) uA | `supply_current` | met on the schematic (stretch) |
+| Model SNDR near fs/10 | at least 52 dB | 58.95 (tt), 59.17 (ss_cold), 58.12 (ff_hot) dB | `model` | met on the schematic |
+| Model SNDR near fs/10, stretch | at least 58 dB | 58.95 (tt), 59.17 (ss_cold), 58.12 (ff_hot) dB | `model` | met on the schematic (stretch) |
 | Model against transistors on the staircase | at most 1 LSB | 1 (tt), 0 (ss_cold), 1 (ff_hot) LSB | `agreement` | met on the schematic |
 | Controller bench failures | at most 0 | 0 (tt) | `controller_bench` (RTL simulation) | met |
 | Controller outputs unknown after reset | at most 0 | 0 (tt) | `controller_reset` (RTL simulation) | met |
 | Controller routing violations | at most 0 | 0 (tt) | `controller_flow` (routed gate netlist) | met |
 | Controller setup slack | at least 0 ns | 88.93 (tt) ns | `controller_flow` (routed gate netlist) | met |
 | Controller hold slack | at least 0 ns | 0.1117 (tt) ns | `controller_flow` (routed gate netlist) | met |
-| Later conversions at a different input | at most 3 LSB | 0.726 (tt), 0 (ss_cold), 0.333 (ff_hot) LSB | `staircase` | met on the schematic |
-| Margin from S to the next edge | at least 100 ns | 417.1 (tt), 427.5 (ss_cold), 435.8 (ff_hot) ns | `staircase` | met on the schematic |
-| Preset start after the C2 reference switch closes | at least 0 ns | 0.7876 (tt), 1.239 (ss_cold), 0.5942 (ff_hot) ns | `staircase` | met on the schematic |
-| Strobe after the load pair's top plate opens | at least 0 ns | 0.2758 (tt), 0.4098 (ss_cold), 0.2127 (ff_hot) ns | `staircase` | met on the schematic |
-| Lowest summing node during a preset | at least 0.1 V | 0.4109 (tt), 0.3956 (ss_cold), 0.4272 (ff_hot) V | `staircase` | met on the schematic |
-| Comparator delay at the coarse crossing, in the converter | at most 10 ns | 8.832 (tt), 8.689 (ss_cold), 8.618 (ff_hot) ns | `staircase` | met on the schematic |
-| Comparator delay at the fine crossing, in the converter | at most 50 ns | 12.4 (tt), 12.22 (ss_cold), 12.99 (ff_hot) ns | `staircase` | met on the schematic |
-| Residue offset at vcm of later transfers | at least -5, at most 5 mV | 0.148 (tt), 1.719 (ss_cold), -1.651 (ff_hot) mV | `residue` | met on the schematic |
+| Later conversions at a different input | at most 3 LSB | 0 (tt), 0 (ss_cold), 0.464 (ff_hot) LSB | `staircase` | met on the schematic |
+| Margin from S to the next edge | at least 100 ns | 424.7 (tt), 434.9 (ss_cold), 445.9 (ff_hot) ns | `staircase` | met on the schematic |
+| Preset start after the C2 reference switch closes | at least 0 ns | 0.7878 (tt), 1.238 (ss_cold), 0.594 (ff_hot) ns | `staircase` | met on the schematic |
+| Strobe after the load pair's top plate opens | at least 0 ns | 0.2755 (tt), 0.4092 (ss_cold), 0.2127 (ff_hot) ns | `staircase` | met on the schematic |
+| Lowest summing node during a preset | at least 0.1 V | 0.4018 (tt), 0.3881 (ss_cold), 0.4162 (ff_hot) V | `staircase` | met on the schematic |
+| Comparator delay at the coarse crossing, in the converter | at most 10 ns | 7.789 (tt), 8.338 (ss_cold), 7.328 (ff_hot) ns | `staircase` | met on the schematic |
+| Comparator delay at the fine crossing, in the converter | at most 50 ns | 12.45 (tt), 12.19 (ss_cold), 13.18 (ff_hot) ns | `staircase` | met on the schematic |
+| Residue offset at vcm of later transfers | at least -5, at most 5 mV | -0.088 (tt), 1.627 (ss_cold), -2.144 (ff_hot) mV | `residue` | met on the schematic |
 | Over-range codes monotonic (1 when true) | at least 1 | 1 (tt), 1 (ss_cold), 1 (ff_hot) | `overrange` | met on the schematic |
 | Code at 0.390 V | at most 0 | 0 (tt), 0 (ss_cold), 0 (ff_hot) | `overrange` | met on the schematic |
 | Code at 1.410 V | at least 1023 | 1023 (tt), 1023 (ss_cold), 1023 (ff_hot) | `overrange` | met on the schematic |
 | Over-range transfers that stalled | at most 0 | 0 (tt), 0 (ss_cold), 0 (ff_hot) | `overrange` | met on the schematic |
 | C2/C1 of the worse pair, mismatch samples | at most 0.4 % | 0.1224 %, worst of 30 samples (tt) | `core_ratio` | met |
 | Coarse ramp ceiling on the stage's load | at least 1.45 V | 1.8 (tt), 1.62 (ss_cold), 1.968 (ff_hot) V | `block_ramps` | met on the schematic |
-| Coarse ramp turn-on after e1 | at most 10 ns | 1.934 (tt), 2.309 (ss_cold), 1.172 (ff_hot) ns | `block_ramps` | met on the schematic |
-| Coarse ramp from e1 to 1.45 V | at most 150 ns | 111.3 (tt), 129.6 (ss_cold), 93.68 (ff_hot) ns | `block_ramps` | met on the schematic |
-| Fine ramp current spread over 0.4 to 1.4 V | at most 3 % | 1.68 (tt), 2.634 (ss_cold), 1.258 (ff_hot) % | `block_ramps` | met on the schematic |
-| Comparator delay at the coarse slope, block bench | at most 10 ns | 7.989 (tt), 8.218 (ss_cold), 7.808 (ff_hot) ns | `block_tdc_delay` | met on the schematic |
-| Comparator delay at the fine slope, block bench | at most 50 ns | 12.03 (tt), 11.7 (ss_cold), 12.78 (ff_hot) ns | `block_tdc_delay` | met on the schematic |
-| Threshold comparator offset, mismatch samples | at most 3 mV | 2.675 mV, worst of 30 samples (tt) | `block_tdc_offset` | met on the schematic |
+| Coarse ramp turn-on after e1 | at most 10 ns | 1.934 (tt), 2.303 (ss_cold), 1.171 (ff_hot) ns | `block_ramps` | met on the schematic |
+| Coarse ramp from e1 to 1.45 V | at most 150 ns | 110.3 (tt), 128.6 (ss_cold), 93.47 (ff_hot) ns | `block_ramps` | met on the schematic |
+| Fine ramp current spread over 0.4 to 1.4 V | at most 3 % | 1.726 (tt), 2.718 (ss_cold), 1.275 (ff_hot) % | `block_ramps` | met on the schematic |
+| Comparator delay at the coarse slope, block bench | at most 10 ns | 7.234 (tt), 7.577 (ss_cold), 7.206 (ff_hot) ns | `block_tdc_delay` | met on the schematic |
+| Comparator delay at the fine slope, block bench | at most 50 ns | 12.03 (tt), 11.71 (ss_cold), 12.93 (ff_hot) ns | `block_tdc_delay` | met on the schematic |
+| Threshold comparator offset, mismatch samples | at most 3 mV | 2.225 mV, worst of 30 samples (tt) | `block_tdc_offset` | met on the schematic |
 | Bit comparator offset, mismatch samples | at most 40 mV | 25.09 mV, worst of 30 samples (tt) | `block_bit_comparator` | met on the schematic |
 | Shorter preset one-shot | at least 20 ns | 39.63 (tt), 51.72 (ss_cold), 36.49 (ff_hot) ns | `block_preset` | met on the schematic |
 | Longer preset one-shot | at most 80 ns | 39.64 (tt), 51.78 (ss_cold), 36.52 (ff_hot) ns | `block_preset` | met on the schematic |
-| Comparator input noise, own margin (estimate from .noise) | at most 135 uV rms | 109.9 (tt), 103.4 (ss_cold), 126.9 (ff_hot) uV rms | `comparator_noise` | met on the schematic |
-| Mean analog supply current, own row | at most 60 uA | 54.89 (tt) uA | `supply_current` | met on the schematic |
-| Model SNDR near fs/10, own row at the stretch figure | at least 58 dB | 58.96 (tt), 59.14 (ss_cold), 58.47 (ff_hot) dB | `model` | met on the schematic |
-| Comparator input noise at 85 C and 1.62 V (estimate from .noise) | at most 150 uV rms | 133.8 (tt), 137.6 (ss_cold), 131.4 (ff_hot) uV rms | `comparator_noise` | met on the schematic |
-| Coarse comparator delay, first transfer from power-up | at most 10 ns | 8.573 (tt), 8.603 (ss_cold), 8.491 (ff_hot) ns | `comparator_wake` | met on the schematic |
-| Fine comparator delay, first transfer from power-up | at most 50 ns | 12.3 (tt), 12.19 (ss_cold), 12.91 (ff_hot) ns | `comparator_wake` | met on the schematic |
-| Coarse comparator delay after a sleep | at most 10 ns | 8.607 (tt), 8.515 (ss_cold), 8.324 (ff_hot) ns | `comparator_wake` | met on the schematic |
-| Fine comparator delay after a sleep | at most 50 ns | 12.31 (tt), 12.09 (ss_cold), 12.92 (ff_hot) ns | `comparator_wake` | met on the schematic |
+| Comparator input noise, own margin (estimate from .noise) | at most 135 uV rms | 115.1 (tt), 108.8 (ss_cold), 132.4 (ff_hot) uV rms | `comparator_noise` | met on the schematic |
+| Mean analog supply current, own row | at most 60 uA | 54.3 (tt) uA | `supply_current` | met on the schematic |
+| Model SNDR near fs/10, own row at the stretch figure | at least 58 dB | 58.95 (tt), 59.17 (ss_cold), 58.12 (ff_hot) dB | `model` | met on the schematic |
+| Comparator input noise at 85 C and 1.62 V (estimate from .noise) | at most 150 uV rms | 139.6 (tt), 142.6 (ss_cold), 136.9 (ff_hot) uV rms | `comparator_noise` | met on the schematic |
+| Coarse comparator delay, first transfer from power-up | at most 10 ns | 7.362 (tt), 7.759 (ss_cold), 7.039 (ff_hot) ns | `comparator_wake` | met on the schematic |
+| Fine comparator delay, first transfer from power-up | at most 50 ns | 12.29 (tt), 12.13 (ss_cold), 13.07 (ff_hot) ns | `comparator_wake` | met on the schematic |
+| Coarse comparator delay after a sleep | at most 10 ns | 7.72 (tt), 8.25 (ss_cold), 7.182 (ff_hot) ns | `comparator_wake` | met on the schematic |
+| Fine comparator delay after a sleep | at most 50 ns | 12.39 (tt), 12.07 (ss_cold), 13.14 (ff_hot) ns | `comparator_wake` | met on the schematic |
 | Crossings read at the preset end after a wake-up | at most 0 | 0 (tt), 0 (ss_cold), 0 (ff_hot) | `comparator_wake` | met on the schematic |
 | Load switch path from vout to a bottom plate | at most 1500 ohm | 627.4 (tt), 1486 (ss_cold), 436.2 (ff_hot) ohm | `core_ron` (cbsc_core) | met |
 | C2/C1 of the worse pair, nominal | at most 0.3 % | 0.04 (tt), 0.0352 (ss_cold), 0.046 (ff_hot) % | `core_ratio` (cbsc_core) | met |
-| Code density from the model | | INL +0.48 / -0.36 LSB, DNL +0.12 / -0.41 LSB (tt); INL +0.49 / -0.35 LSB, DNL +0.09 / -0.37 LSB (ss_cold); INL +0.53 / -0.43 LSB, DNL +0.13 / -0.39 LSB (ff_hot) | model (`doc/records`) | not judged by sign-off |
-| SNDR of the model's long record | | 59.0 dB (tt), 59.0 dB (ss_cold), 58.3 dB (ff_hot) | model (`doc/records`) | not judged by sign-off |
+| Code density from the model | | INL +0.45 / -0.31 LSB, DNL +0.11 / -0.35 LSB (tt); INL +0.44 / -0.32 LSB, DNL +0.09 / -0.35 LSB (ss_cold); INL +0.46 / -0.38 LSB, DNL +0.11 / -0.33 LSB (ff_hot) | model (`doc/records`) | not judged by sign-off |
+| SNDR of the model's long record | | 59.0 dB (tt), 59.1 dB (ss_cold), 58.2 dB (ff_hot) | model (`doc/records`) | not judged by sign-off |
 <!-- results: end -->
 
 The drawn core alone (`signoff run signoff/cbsc_core.toml`, extracted) passes DRC, LVS and its own
@@ -181,11 +181,14 @@ numpy, which `.ci/run` installs. `make datasheet` and `make plots` also need mat
 | `make datasheet` | writes `doc/datasheet.md`, its plots and the results table above from `build/signoff` and `doc/records` |
 | `make crossed` | runs the block benches at eight crossed corners (`corners/crossed.toml`, outside CI) and writes the record in `doc/crossed_corners.rst` |
 
-One conversion takes about 150 to 210 s of CPU (Gear trtol 0.5 with the KLU solver, extracted core).
-The clean-clone run of `.ci/run` of 6ae9111 took 55 minutes on 8 cores and 332 CPU minutes (a second
-run of the same design took 379, with the same figures), against the 200 we aim at: the staircase's six runs of eight conversions take 131 CPU minutes, the
-supply-ripple bench 71, the residue bench 36 and the over-range bench 29. The design notes
-(Simulation) give the profile and the CPU by bench, and the overrun is in `signoff/pending`.
+One conversion takes about 80 to 210 s of CPU (Gear trtol 0.5 with the KLU solver, extracted core),
+depending on the machine and its load. The clean-clone run of `.ci/run` of 23cf272 took 41 minutes on
+8 cores and 239 CPU minutes, against the 200 we aim at: the staircase's six runs of eight conversions
+take 93 CPU minutes, the supply-ripple bench 52, the residue bench 25 and the over-range bench 22.
+Earlier runs of the former comparator took 332 and 379 CPU minutes. Its conversions have the same time
+points as the present design's and took 79 and 88 s of CPU on this machine, so the difference comes
+from the machine's speed and load, not the design. The design notes (Simulation) give the profile and
+the CPU by bench, and the overrun is in `signoff/pending`.
 
 ## Ports
 

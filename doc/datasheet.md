@@ -62,7 +62,9 @@ vcm), a preset grounds vout, the coarse ramp runs while status is high, and the 
 crossing. After the second crossing the bit comparators are strobed on the residue, which sets hi and lo
 for the next digit. If status is still high at the falling edge, the coarse ramp has timed out and the
 controller takes the digit as +1. The last digit is registered at the edge that starts the next
-conversion, which also presents code with valid high for one clock.
+conversion, which also presents code with valid high for one clock. Discard the first conversion after
+power-up, because the ramps' bias capacitors are still charging during its transfers and at the slow
+corner its code is wrong.
 
 The diagram below is the controller RTL running one conversion against the behavioural stage. The
 digital sequence is exact, while the analog times within a clock (the end of the status pulse, hi and
@@ -83,52 +85,52 @@ verdict on the row, and the open rows are listed with their reasons in `signoff/
 
 | Figure | Limit | tt | ss_cold | ff_hot | Unit | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| Staircase at typical, worst of 8 codes after gain and offset | at most 1.5 | 0.726 (worst of 3 samples) |  |  | LSB | `staircase` | schematic | met on the schematic |
-| Staircase at every corner | at most 3 | 0.726 | 0 | 0.583 | LSB | `staircase` | schematic | met on the schematic |
-| Residue departure from its line over a 1.0 V span | at most 0.5 | 0.1491 | 0.1998 | 0.2795 | mV | `residue` | schematic | met on the schematic |
-| Comparator input noise to 100 MHz (estimate from .noise) | at most 150 | 109.9 | 103.4 | 126.9 | uV rms | `comparator_noise` | schematic | met on the schematic |
+| Staircase at typical, worst of 8 codes after gain and offset | at most 1.5 | 0.607 (worst of 3 samples) |  |  | LSB | `staircase` | schematic | met on the schematic |
+| Staircase at every corner | at most 3 | 0 | 0 | 0.464 | LSB | `staircase` | schematic | met on the schematic |
+| Residue departure from its line over a 1.0 V span | at most 0.5 | 0.1785 | 0.2013 | 0.2577 | mV | `residue` | schematic | met on the schematic |
+| Comparator input noise to 100 MHz (estimate from .noise) | at most 150 | 115.1 | 108.8 | 132.4 | uV rms | `comparator_noise` | schematic | met on the schematic |
 | Code change with 20 mVpp, 1 MHz on avdd | at most 1 | 0 | 0 | 0 | LSB rms | `supply_ripple` | schematic | met on the schematic |
-| Mean analog supply current | at most 90 | 54.89 |  |  | uA | `supply_current` | schematic | met on the schematic |
-| Mean analog supply current, stretch | at most 60 | 54.89 |  |  | uA | `supply_current` | schematic | met on the schematic (stretch) |
-| Model SNDR near fs/10 | at least 52 | 58.96 | 59.14 | 58.47 | dB | `model` | schematic | met on the schematic |
-| Model SNDR near fs/10, stretch | at least 58 | 58.96 | 59.14 | 58.47 | dB | `model` | schematic | met on the schematic (stretch) |
+| Mean analog supply current | at most 90 | 54.3 |  |  | uA | `supply_current` | schematic | met on the schematic |
+| Mean analog supply current, stretch | at most 60 | 54.3 |  |  | uA | `supply_current` | schematic | met on the schematic (stretch) |
+| Model SNDR near fs/10 | at least 52 | 58.95 | 59.17 | 58.12 | dB | `model` | schematic | met on the schematic |
+| Model SNDR near fs/10, stretch | at least 58 | 58.95 | 59.17 | 58.12 | dB | `model` | schematic | met on the schematic (stretch) |
 | Model against transistors on the staircase | at most 1 | 1 | 0 | 1 | LSB | `agreement` | schematic | met on the schematic |
 | Controller bench failures | at most 0 | 0 |  |  |  | `controller_bench` | RTL simulation | met |
 | Controller outputs unknown after reset | at most 0 | 0 |  |  |  | `controller_reset` | RTL simulation | met |
 | Controller routing violations | at most 0 | 0 |  |  |  | `controller_flow` | routed gate netlist | met |
 | Controller setup slack | at least 0 | 88.93 |  |  | ns | `controller_flow` | routed gate netlist | met |
 | Controller hold slack | at least 0 | 0.1117 |  |  | ns | `controller_flow` | routed gate netlist | met |
-| Later conversions at a different input | at most 3 | 0.726 | 0 | 0.333 | LSB | `staircase` | schematic | met on the schematic |
-| Margin from S to the next edge | at least 100 | 417.1 | 427.5 | 435.8 | ns | `staircase` | schematic | met on the schematic |
-| Preset start after the C2 reference switch closes | at least 0 | 0.7876 | 1.239 | 0.5942 | ns | `staircase` | schematic | met on the schematic |
-| Strobe after the load pair's top plate opens | at least 0 | 0.2758 | 0.4098 | 0.2127 | ns | `staircase` | schematic | met on the schematic |
-| Lowest summing node during a preset | at least 0.1 | 0.4109 | 0.3956 | 0.4272 | V | `staircase` | schematic | met on the schematic |
-| Comparator delay at the coarse crossing, in the converter | at most 10 | 8.832 | 8.689 | 8.618 | ns | `staircase` | schematic | met on the schematic |
-| Comparator delay at the fine crossing, in the converter | at most 50 | 12.4 | 12.22 | 12.99 | ns | `staircase` | schematic | met on the schematic |
-| Residue offset at vcm of later transfers | at least -5, at most 5 | 0.148 | 1.719 | -1.651 | mV | `residue` | schematic | met on the schematic |
+| Later conversions at a different input | at most 3 | 0 | 0 | 0.464 | LSB | `staircase` | schematic | met on the schematic |
+| Margin from S to the next edge | at least 100 | 424.7 | 434.9 | 445.9 | ns | `staircase` | schematic | met on the schematic |
+| Preset start after the C2 reference switch closes | at least 0 | 0.7878 | 1.238 | 0.594 | ns | `staircase` | schematic | met on the schematic |
+| Strobe after the load pair's top plate opens | at least 0 | 0.2755 | 0.4092 | 0.2127 | ns | `staircase` | schematic | met on the schematic |
+| Lowest summing node during a preset | at least 0.1 | 0.4018 | 0.3881 | 0.4162 | V | `staircase` | schematic | met on the schematic |
+| Comparator delay at the coarse crossing, in the converter | at most 10 | 7.789 | 8.338 | 7.328 | ns | `staircase` | schematic | met on the schematic |
+| Comparator delay at the fine crossing, in the converter | at most 50 | 12.45 | 12.19 | 13.18 | ns | `staircase` | schematic | met on the schematic |
+| Residue offset at vcm of later transfers | at least -5, at most 5 | -0.088 | 1.627 | -2.144 | mV | `residue` | schematic | met on the schematic |
 | Over-range codes monotonic (1 when true) | at least 1 | 1 | 1 | 1 |  | `overrange` | schematic | met on the schematic |
 | Code at 0.390 V | at most 0 | 0 | 0 | 0 |  | `overrange` | schematic | met on the schematic |
 | Code at 1.410 V | at least 1023 | 1023 | 1023 | 1023 |  | `overrange` | schematic | met on the schematic |
 | Over-range transfers that stalled | at most 0 | 0 | 0 | 0 |  | `overrange` | schematic | met on the schematic |
 | C2/C1 of the worse pair, mismatch samples | at most 0.4 | 0.1224 (worst of 30 samples) |  |  | % | `core_ratio` | extracted | met |
 | Coarse ramp ceiling on the stage's load | at least 1.45 | 1.8 | 1.62 | 1.968 | V | `block_ramps` | schematic | met on the schematic |
-| Coarse ramp turn-on after e1 | at most 10 | 1.934 | 2.309 | 1.172 | ns | `block_ramps` | schematic | met on the schematic |
-| Coarse ramp from e1 to 1.45 V | at most 150 | 111.3 | 129.6 | 93.68 | ns | `block_ramps` | schematic | met on the schematic |
-| Fine ramp current spread over 0.4 to 1.4 V | at most 3 | 1.68 | 2.634 | 1.258 | % | `block_ramps` | schematic | met on the schematic |
-| Comparator delay at the coarse slope, block bench | at most 10 | 7.989 | 8.218 | 7.808 | ns | `block_tdc_delay` | schematic | met on the schematic |
-| Comparator delay at the fine slope, block bench | at most 50 | 12.03 | 11.7 | 12.78 | ns | `block_tdc_delay` | schematic | met on the schematic |
-| Threshold comparator offset, mismatch samples | at most 3 | 2.675 (worst of 30 samples) |  |  | mV | `block_tdc_offset` | schematic | met on the schematic |
+| Coarse ramp turn-on after e1 | at most 10 | 1.934 | 2.303 | 1.171 | ns | `block_ramps` | schematic | met on the schematic |
+| Coarse ramp from e1 to 1.45 V | at most 150 | 110.3 | 128.6 | 93.47 | ns | `block_ramps` | schematic | met on the schematic |
+| Fine ramp current spread over 0.4 to 1.4 V | at most 3 | 1.726 | 2.718 | 1.275 | % | `block_ramps` | schematic | met on the schematic |
+| Comparator delay at the coarse slope, block bench | at most 10 | 7.234 | 7.577 | 7.206 | ns | `block_tdc_delay` | schematic | met on the schematic |
+| Comparator delay at the fine slope, block bench | at most 50 | 12.03 | 11.71 | 12.93 | ns | `block_tdc_delay` | schematic | met on the schematic |
+| Threshold comparator offset, mismatch samples | at most 3 | 2.225 (worst of 30 samples) |  |  | mV | `block_tdc_offset` | schematic | met on the schematic |
 | Bit comparator offset, mismatch samples | at most 40 | 25.09 (worst of 30 samples) |  |  | mV | `block_bit_comparator` | schematic | met on the schematic |
 | Shorter preset one-shot | at least 20 | 39.63 | 51.72 | 36.49 | ns | `block_preset` | schematic | met on the schematic |
 | Longer preset one-shot | at most 80 | 39.64 | 51.78 | 36.52 | ns | `block_preset` | schematic | met on the schematic |
-| Comparator input noise, own margin (estimate from .noise) | at most 135 | 109.9 | 103.4 | 126.9 | uV rms | `comparator_noise` | schematic | met on the schematic |
-| Mean analog supply current, own row | at most 60 | 54.89 |  |  | uA | `supply_current` | schematic | met on the schematic |
-| Model SNDR near fs/10, own row at the stretch figure | at least 58 | 58.96 | 59.14 | 58.47 | dB | `model` | schematic | met on the schematic |
-| Comparator input noise at 85 C and 1.62 V (estimate from .noise) | at most 150 | 133.8 | 137.6 | 131.4 | uV rms | `comparator_noise` | schematic | met on the schematic |
-| Coarse comparator delay, first transfer from power-up | at most 10 | 8.573 | 8.603 | 8.491 | ns | `comparator_wake` | schematic | met on the schematic |
-| Fine comparator delay, first transfer from power-up | at most 50 | 12.3 | 12.19 | 12.91 | ns | `comparator_wake` | schematic | met on the schematic |
-| Coarse comparator delay after a sleep | at most 10 | 8.607 | 8.515 | 8.324 | ns | `comparator_wake` | schematic | met on the schematic |
-| Fine comparator delay after a sleep | at most 50 | 12.31 | 12.09 | 12.92 | ns | `comparator_wake` | schematic | met on the schematic |
+| Comparator input noise, own margin (estimate from .noise) | at most 135 | 115.1 | 108.8 | 132.4 | uV rms | `comparator_noise` | schematic | met on the schematic |
+| Mean analog supply current, own row | at most 60 | 54.3 |  |  | uA | `supply_current` | schematic | met on the schematic |
+| Model SNDR near fs/10, own row at the stretch figure | at least 58 | 58.95 | 59.17 | 58.12 | dB | `model` | schematic | met on the schematic |
+| Comparator input noise at 85 C and 1.62 V (estimate from .noise) | at most 150 | 139.6 | 142.6 | 136.9 | uV rms | `comparator_noise` | schematic | met on the schematic |
+| Coarse comparator delay, first transfer from power-up | at most 10 | 7.362 | 7.759 | 7.039 | ns | `comparator_wake` | schematic | met on the schematic |
+| Fine comparator delay, first transfer from power-up | at most 50 | 12.29 | 12.13 | 13.07 | ns | `comparator_wake` | schematic | met on the schematic |
+| Coarse comparator delay after a sleep | at most 10 | 7.72 | 8.25 | 7.182 | ns | `comparator_wake` | schematic | met on the schematic |
+| Fine comparator delay after a sleep | at most 50 | 12.39 | 12.07 | 13.14 | ns | `comparator_wake` | schematic | met on the schematic |
 | Crossings read at the preset end after a wake-up | at most 0 | 0 | 0 | 0 |  | `comparator_wake` | schematic | met on the schematic |
 
 The drawn core is also checked alone on its extraction, with its own limits:
@@ -146,9 +148,9 @@ a long coherent record. Every corner has both records.
 
 | Corner | INL (LSB) | DNL (LSB) | SNDR (dB) | SNR (dB) | SFDR (dB) | ENOB (bits) | Input |
 |---|---|---|---|---|---|---|---|
-| tt | +0.48 / -0.36 | +0.12 / -0.41 | 59.0 | 59.6 | 68.0 | 9.50 | 9.991 kHz at -0.5 dBFS, 16384 points |
-| ss_cold | +0.49 / -0.35 | +0.09 / -0.37 | 59.0 | 59.8 | 67.7 | 9.51 | 9.991 kHz at -0.5 dBFS, 16384 points |
-| ff_hot | +0.53 / -0.43 | +0.13 / -0.39 | 58.3 | 59.1 | 66.8 | 9.39 | 9.991 kHz at -0.5 dBFS, 16384 points |
+| tt | +0.45 / -0.31 | +0.11 / -0.35 | 59.0 | 59.6 | 68.9 | 9.51 | 9.991 kHz at -0.5 dBFS, 16384 points |
+| ss_cold | +0.44 / -0.32 | +0.09 / -0.35 | 59.1 | 59.7 | 68.7 | 9.52 | 9.991 kHz at -0.5 dBFS, 16384 points |
+| ff_hot | +0.46 / -0.38 | +0.11 / -0.33 | 58.2 | 58.8 | 68.0 | 9.38 | 9.991 kHz at -0.5 dBFS, 16384 points |
 
 ![INL and DNL from the model](datasheet_linearity.png)
 
@@ -156,22 +158,22 @@ a long coherent record. Every corner has both records.
 
 ## Power and figure of merit
 
-Power is the mean avdd current of the `supply_current` bench times the supply, 98.79 uW. The
+Power is the mean avdd current of the `supply_current` bench times the supply, 97.73 uW. The
 clock input, the bias current into ibias and the controller's own supply are not included. We
 use the figure of merit of the thesis *A Comparator-Based Switched-Capacitor Pipelined
 Analog-to-Digital Converter* (section 6.3.1), P / (2 f_in 2^ENOB), with f_in at half the sampling rate.
-For this converter it is 1.36 pJ/step; at the prototype's 0.8 pJ/step our ENOB would allow 58 uW. The prototype column is the thesis' summary of its measured
+For this converter it is 1.34 pJ/step; at the prototype's 0.8 pJ/step our ENOB would allow 58.3 uW. The prototype column is the thesis' summary of its measured
 converter (section 6.3.4, table 6.1).
 
 | Figure | This converter | Thesis prototype |
 |---|---|---|
 | Sampling rate | 100 kS/s | 7.9 MS/s |
-| Power | 98.79 uW (avdd, 54.89 uA at 1.8 V, tt) | 2.5 mW |
+| Power | 97.73 uW (avdd, 54.3 uA at 1.8 V, tt) | 2.5 mW |
 | SNDR | 59.0 dB (model, tt) | 52 dB |
-| ENOB | 9.50 bits (model, tt) | 8.6 bits |
-| Figure of merit | 1.36 pJ/step | 0.8 pJ/step |
-| INL | +0.48 / -0.36 LSB (model, tt) | +1.59 / -1.13 LSB |
-| DNL | +0.12 / -0.41 LSB (model, tt) | +0.33 / -0.28 LSB |
+| ENOB | 9.51 bits (model, tt) | 8.6 bits |
+| Figure of merit | 1.34 pJ/step | 0.8 pJ/step |
+| INL | +0.45 / -0.31 LSB (model, tt) | +1.59 / -1.13 LSB |
+| DNL | +0.11 / -0.35 LSB (model, tt) | +0.33 / -0.28 LSB |
 
 ## Area
 
@@ -192,12 +194,12 @@ OFFSET_V). `make behavioural` runs its self-checking testbench.
 | Parameter | Default | Meaning | Result row, least to greatest |
 |---|---|---|---|
 | GAIN | 2.0 | stage gain, 1 + C2/C1 |  |
-| OFFSET_V | 0.0 | residue offset at vcm, added to every transfer | Residue offset at vcm of later transfers: -1.651 mV to 1.719 mV |
+| OFFSET_V | 0.0 | residue offset at vcm, added to every transfer | Residue offset at vcm of later transfers: -2.144 mV to 1.627 mV |
 | OVERSHOOT_V | 0.004 | fine overshoot at vout (fine slope times the comparator's fine delay) |  |
 | HI_OFFSET_V | 0.0 | offset of the upper bit comparator (the row gives the larger of the two in size) | Bit comparator offset, mismatch samples: 1.087 mV to 25.09 mV |
 | LO_OFFSET_V | 0.0 | offset of the lower bit comparator (the row gives the larger of the two in size) | Bit comparator offset, mismatch samples: 1.087 mV to 25.09 mV |
 | COARSE_CEILING_V | 1.45 | highest vout the coarse ramp reaches | Coarse ramp ceiling on the stage's load: 1.62 V to 1.968 V |
 | COARSE_V_PER_NS | 0.010 | coarse ramp slope |  |
 | PRESET_NS | 40.0 | preset one-shot width | Shorter preset one-shot: 36.49 ns to 51.72 ns |
-| EDGE_TO_S_NS | 480.0 | time from the transfer's clock edge to S, the clock period less the margin to the next edge | Margin from S to the next edge: 417.1 ns to 435.8 ns |
+| EDGE_TO_S_NS | 480.0 | time from the transfer's clock edge to S, the clock period less the margin to the next edge | Margin from S to the next edge: 424.7 ns to 445.9 ns |
 | STROBE_NS | 1.0 | bit-comparator strobe after S |  |
