@@ -751,38 +751,37 @@ second-stage bleeds of 2 uA from ib, diodes w=0.84 l=4  119.0   136.1   151.2   
 bleeds at 14 uA, diodes at 11 uA (w=4.77, l=1.5)        114.9   132.1   142.0    146.3
 ======================================================  ======  ======  =======  ===========
 
-A third stage at 4 uA lifted tt, because xm16's gate sits on ib and its drain on the level node,
-which swings with the comparator's whole gain, so twice its device fed twice as much of that node
-back into the tail. The second-stage bleeds restored the stage's gain (3.6 at ss, 85 C) but added
-their own noise. Moving current from the first-stage diodes to the bleeds, with the diodes' W/L raised
-to keep their gm, lowers the diodes' overdrive and lifts stage1 by about 0.1 V, enough for xm7 and xm8
-to stay saturated (intrinsic gain 11 at ss, 85 C), and the second stage then gains 3.0 there. It slowed the coarse delay to 10.0 ns at ss_cold
-(``block_tdc_delay``, extracted core), however: the preset cuts off one side of the pair, its bleed
-pulled that stage1 node to avdd, and the node had to slew back down before the crossing, which took
-4.9 ns of the 8.3 ns delay at ss_cold even before the change. Diodes of the former W/L at l=1 (w=2.5)
-gave 144.8 uV at ss, 85 C with the bleeds at 11 uA, but the offset over 30 samples reached 3.375 mV
-against 3 mV (``block_tdc_offset``, schematic).
+A third stage at 4 uA lifted tt, because xm16's gate sits on ib and its drain on the level node, which
+swings with the comparator's whole gain, so twice its device fed twice as much of that node back into
+the tail. The second-stage bleeds restored the stage's gain (3.6 at ss, 85 C) but added their own
+noise. Moving current from the first-stage diodes to the bleeds, with the diodes' W/L raised to keep
+their gm, lowers the diodes' overdrive and lifts stage1 by about 0.1 V, enough for xm7 and xm8 to stay
+saturated (intrinsic gain 11 at ss, 85 C), and the second stage then gains 3.0 there. It slowed the
+coarse delay to 10.0 ns at ss_cold (``block_tdc_delay``, extracted core), however: the preset cuts off
+one side of the pair, its bleed pulled that stage1 node to avdd, and the node had to slew back down
+before the crossing, which took 4.9 ns of the 8.3 ns delay at ss_cold even before the change. Diodes of
+the former W/L at l=1 (w=2.5) gave 144.8 uV at ss, 85 C with the bleeds at 11 uA, but the offset over
+30 samples reached 3.375 mV against 3 mV (``block_tdc_offset``, schematic).
 
-The comparator now has the 14 uA bleeds with diodes of w=4.8, l=1.5, and two anti-parallel low-Vt
-PMOS diodes (w=2, l=0.5) between stage1_p and stage1_m. They hold the two nodes within 0.6 to 0.9 V of
-each other, so the cut-off side stays 0.2 V below avdd, and carry no current at the balance point. An
-NMOS pair in their place clamped weakly at ff_hot, where its source sits near 1.1 V. The comparator
-reads 115.1, 108.8 and 132.4 uV (tt, ss_cold, ff_hot) and 139.6, 142.6 and 137.0 uV at 85 C and
-1.62 V (tt, ss, ff) (``comparator_noise``, schematic). The coarse delay is 7.2, 7.6 and 7.2 ns against
-8.0, 8.2 and 7.8 ns before, and the fine delay 12.0, 11.7 and 12.9 ns (``block_tdc_delay``, extracted
-core). After a wake-up the coarse delay is at most 8.25 ns (``comparator_wake``, ss_cold). The clamps
-draw their own mismatch values ahead of the later devices, so the offset samples are a new draw: the
-worst is 2.225 mV (sample 24) and the sigma 0.93 mV (``block_tdc_offset``, schematic). Bleeds of 15 and
-16 uA with clamps read 144.5 and 144.0 uV at fs_hot, but 15 uA took the coarse delay after a sleep to
-9.70 ns at sf_cold (crossed corners) and 16 uA the block coarse delay to 8.58 ns at ss_cold, so the
-bleeds stay at 14 uA. One conversion of 0.8448 V from reset reads 455, 457 and 453
-(tt, ss_cold, ff_hot) under both Gear trtol 0.5 and 0.25 with KLU (``signoff sim`` of the
-one-conversion deck, extracted core), against 455, 457 and 454 before. At the eight crossed corners
-the noise reads 103.7 to 146.9 uV, worst at fs_hot, and the coarse delay after a sleep at most 8.72 ns
-(ss_cold_low_rc) against 9.39 ns before, with every block row met (``make crossed``, schematic). The
-supply current at tt reads 54.30 uA (``supply_current``). In the clean-clone sign-off run of 23cf272
-the converter's coarse delay reads 7.79, 8.34 and 7.33 ns (``staircase``, extracted core) against 8.83,
-8.69 and 8.62 ns before, the residue departs from its line by at most 0.26 mV, and every row is met.
+The comparator now has the 14 uA bleeds with diodes of w=4.8, l=1.5, and two anti-parallel low-Vt PMOS
+diodes (w=2, l=0.5) between stage1_p and stage1_m. They hold the two nodes within 0.6 to 0.9 V of each
+other, so the cut-off side stays 0.2 V below avdd, and carry no current at the balance point. An NMOS
+pair in their place clamped weakly at ff_hot, where its source sits near 1.1 V. The comparator reads
+115.1, 108.8 and 132.4 uV (tt, ss_cold, ff_hot) and 139.6, 142.6 and 137.0 uV at 85 C and 1.62 V (tt,
+ss, ff) (``comparator_noise``, schematic). The coarse delay is 7.2, 7.6 and 7.2 ns against 8.0, 8.2 and
+7.8 ns before, and the fine delay 12.0, 11.7 and 12.9 ns (``block_tdc_delay``, extracted core). After a
+wake-up the coarse delay is at most 8.25 ns (``comparator_wake``, ss_cold). The clamps draw their own
+mismatch values ahead of the later devices, so the offset samples are a new draw: the worst is 2.225 mV
+(sample 24) and the sigma 0.93 mV (``block_tdc_offset``, schematic). Bleeds of 15 and 16 uA with clamps
+read 144.5 and 144.0 uV at fs_hot, but 15 uA took the coarse delay after a sleep to 9.70 ns at sf_cold
+(crossed corners) and 16 uA the block coarse delay to 8.58 ns at ss_cold, so the bleeds stay at 14 uA.
+One conversion of 0.8448 V from reset reads 455, 457 and 453 (tt, ss_cold, ff_hot) under both Gear
+trtol 0.5 and 0.25 with KLU (``signoff sim`` of the one-conversion deck, extracted core), against 455,
+457 and 454 before. At the eight crossed corners the noise reads 103.7 to 146.9 uV, worst at fs_hot,
+and the coarse delay after a sleep at most 8.72 ns (ss_cold_low_rc) against 9.39 ns before, with every
+block row met (``make crossed``, schematic). In the clean-clone sign-off run of 23cf272 the converter's
+coarse delay reads 7.79, 8.34 and 7.33 ns (``staircase``, extracted core) against 8.83, 8.69 and 8.62
+ns before, the residue departs from its line by at most 0.26 mV, and every row is met.
 
 **Bit comparator kickback.** A fast tail kicked about 3 fC into the 10 kOhm reference and decided
 wrongly by tens of mV; a weak tail fixed it. An SR latch whose NAND gates loaded the latch nodes
