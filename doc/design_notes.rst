@@ -424,7 +424,10 @@ design did not make it cheaper. One conversion each of 0.8448 V and 1.3448 V at 
 83.7 s against 87.7 and 79.3 s of analysis, run side by side on this machine after the sign-off
 (``signoff sim`` of the one-conversion deck with ``rusage all``, extracted core). The same
 conversions took 140 to 214 s of analysis in *Fewer devices in the logic and drivers* (above), with
-about as many time points, so the fall from 332 minutes is the machine's speed and load.
+about as many time points, so the fall from 332 minutes is the machine's speed and load. A clean-clone
+run of b6edab4 (documents changed only) an hour later on the same machine took 6,931 s of user and 78 s
+of system time, 117 CPU minutes, in 19 minutes: staircase 48, supply ripple 22, residue 13, over-range
+9, the planted model fault 6 and model 4 minutes. The same design thus costs 117 to 239 CPU minutes.
 
 Stage
 -----

@@ -181,10 +181,11 @@ numpy, which `.ci/run` installs. `make datasheet` and `make plots` also need mat
 | `make datasheet` | writes `doc/datasheet.md`, its plots and the results table above from `build/signoff` and `doc/records` |
 | `make crossed` | runs the block benches at eight crossed corners (`corners/crossed.toml`, outside CI) and writes the record in `doc/crossed_corners.rst` |
 
-One conversion takes about 80 to 210 s of CPU (Gear trtol 0.5 with the KLU solver, extracted core),
+One conversion takes about 60 to 210 s of CPU (Gear trtol 0.5 with the KLU solver, extracted core),
 depending on the machine and its load. The clean-clone run of `.ci/run` of 23cf272 took 41 minutes on
 8 cores and 239 CPU minutes, against the 200 we aim at: the staircase's six runs of eight conversions
-take 93 CPU minutes, the supply-ripple bench 52, the residue bench 25 and the over-range bench 22.
+take 93 CPU minutes, the supply-ripple bench 52, the residue bench 25 and the over-range bench 22. A
+run of b6edab4 an hour later, with documents changed only, took 19 minutes and 117 CPU minutes.
 Earlier runs of the former comparator took 332 and 379 CPU minutes. Its conversions have the same time
 points as the present design's and took 79 and 88 s of CPU on this machine, so the difference comes
 from the machine's speed and load, not the design. The design notes (Simulation) give the profile and
